@@ -31,7 +31,7 @@ signoff: setup
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-test: signoff
+test: pytest signoff
 
 # calibration logic benches, each printing its figure
 build/logic/bench.vvp: $(RTL) benches/logic/wadlo_cal_tb.sv
