@@ -1,0 +1,18 @@
+* Wadlo output divider, FB = TOP / 2
+
+.subckt wadlo_divider TOP FB VSS
+* upper arm, 4 x 287.5 um of rppd at 1 um (1150 um2 an arm, 1.35 mV at 3 sigma)
+XRU1 TOP NU1 VSS rppd w=1u l=287.5u
+XRU2 NU1 NU2 VSS rppd w=1u l=287.5u
+XRU3 NU2 NU3 VSS rppd w=1u l=287.5u
+XRU4 NU3 FB VSS rppd w=1u l=287.5u
+
+* lower arm, same segments
+XRL1 FB NL1 VSS rppd w=1u l=287.5u
+XRL2 NL1 NL2 VSS rppd w=1u l=287.5u
+XRL3 NL2 NL3 VSS rppd w=1u l=287.5u
+XRL4 NL3 VSS VSS rppd w=1u l=287.5u
+
+* FB wire to A1
+XCFB FB VSS cparasitic c=50f
+.ends wadlo_divider

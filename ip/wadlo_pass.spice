@@ -1,0 +1,64 @@
+* Wadlo pass device with its gate resistor, replica gate sink, bleed feed-forward and pull-up
+
+.subckt wadlo_pass VIN VSS GATE VOUT OFFB IREF BLEED
+* pass device, 4 mm at L = 0.4 um: 45 mA at VSG 1.22 V (ss, 2.0 V, -40 C), cgg 4.6 pF at 20 mA
+XMP VOUT GATE VIN VIN sg13_hv_pmos w=4000u l=0.4u ng=400
+XCG GATE VSS cparasitic c=500f
+
+* R_G, 35 kOhm of rppd: gate pole near 0.7 MHz with 5 pF
+XRG VIN GATE VSS rppd w=2u l=269u
+
+* bias: 1 uA in, folded to an NMOS line
+XMPD IREF IREF VIN VIN sg13_hv_pmos w=4u l=4u ng=1
+XMPC NB IREF VIN VIN sg13_hv_pmos w=4u l=4u ng=1
+XMND NB NB VSS VSS sg13_hv_nmos w=4u l=4u ng=1
+
+* replica of the pass device at the 0.1 mA density, 80 um at 2 uA
+XMR D1 Z VIN VIN sg13_hv_pmos w=80u l=0.4u ng=8
+XMRS1 D1 NB VSS VSS sg13_hv_nmos w=4u l=4u ng=1
+XMRS2 D1 NB VSS VSS sg13_hv_nmos w=4u l=4u ng=1
+XCD1 D1 VIN cap_cmim w=18u l=18u
+
+* R_rep = 8 x R_G in the same segments, so VSG_R / R_rep tracks R_G
+XRR1 VIN NR1 VSS rppd w=2u l=269u
+XRR2 NR1 NR2 VSS rppd w=2u l=269u
+XRR3 NR2 NR3 VSS rppd w=2u l=269u
+XRR4 NR3 NR4 VSS rppd w=2u l=269u
+XRR5 NR4 NR5 VSS rppd w=2u l=269u
+XRR6 NR5 NR6 VSS rppd w=2u l=269u
+XRR7 NR6 NR7 VSS rppd w=2u l=269u
+XRR8 NR7 Z VSS rppd w=2u l=269u
+
+* follower closing the loop: carries VSG_R / R_rep, about 1.8 uA
+XMF NF D1 Z Z sg13_hv_pmos w=4u l=1u ng=1
+XMFD NF NF VSS VSS sg13_hv_nmos w=2u l=4u ng=1
+
+* I_GB, 8 units: VSG_R / R_G
+XMGB1 GATE NF VSS VSS sg13_hv_nmos w=2u l=4u ng=1
+XMGB2 GATE NF VSS VSS sg13_hv_nmos w=2u l=4u ng=1
+XMGB3 GATE NF VSS VSS sg13_hv_nmos w=2u l=4u ng=1
+XMGB4 GATE NF VSS VSS sg13_hv_nmos w=2u l=4u ng=1
+XMGB5 GATE NF VSS VSS sg13_hv_nmos w=2u l=4u ng=1
+XMGB6 GATE NF VSS VSS sg13_hv_nmos w=2u l=4u ng=1
+XMGB7 GATE NF VSS VSS sg13_hv_nmos w=2u l=4u ng=1
+XMGB8 GATE NF VSS VSS sg13_hv_nmos w=2u l=4u ng=1
+
+* margin, 2 uA into GATE, so A1 sinks 1.4 to 2 uA at 0.1 mA over A2's offset current
+XMM1 GATE IREF VIN VIN sg13_hv_pmos w=4u l=4u ng=1
+XMM2 GATE IREF VIN VIN sg13_hv_pmos w=4u l=4u ng=1
+
+* bleed feed-forward, 4.5 uA: R_G current step from 0.1 to 2.1 mA (4.0 uA ss, 4.6 uA tt, 5.7 uA ff)
+XMFS GATE BLEED NFF VSS sg13_hv_nmos w=2u l=0.45u ng=1
+XMFF1 NFF NB VSS VSS sg13_hv_nmos w=2u l=4u ng=1
+XMFF2 NFF NB VSS VSS sg13_hv_nmos w=2u l=4u ng=1
+XMFF3 NFF NB VSS VSS sg13_hv_nmos w=2u l=4u ng=1
+XMFF4 NFF NB VSS VSS sg13_hv_nmos w=2u l=4u ng=1
+XMFF5 NFF NB VSS VSS sg13_hv_nmos w=2u l=4u ng=1
+XMFF6 NFF NB VSS VSS sg13_hv_nmos w=2u l=4u ng=1
+XMFF7 NFF NB VSS VSS sg13_hv_nmos w=2u l=4u ng=1
+XMFF8 NFF NB VSS VSS sg13_hv_nmos w=2u l=4u ng=1
+XMFF9 NFF NB VSS VSS sg13_hv_nmos w=2u l=4u ng=1
+
+* pull-up, holds GATE at VIN while OFFB is low
+XMPU GATE OFFB VIN VIN sg13_hv_pmos w=10u l=0.4u ng=1
+.ends wadlo_pass
