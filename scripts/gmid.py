@@ -11,6 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
+from rawfile import read_raw
+
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 MODELS = f"{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/models"
 OSDI = f"{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/osdi"
@@ -62,48 +64,6 @@ def deck_text(instance, library, op, polarity, vds, vgs_step, raw_path, temp):
             "",
         ]
     )
-
-
-def read_raw(path):
-    """Reads an ngspice ASCII raw file into a dict of arrays; raises ValueError if it is not one."""
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"no raw file at {path}")
-    lines = path.read_text(errors="strict").splitlines()
-    names, count, points, i = [], None, None, 0
-    while i < len(lines):
-        line = lines[i]
-        if line.startswith("No. Variables:"):
-            count = int(line.split(":")[1])
-        elif line.startswith("No. Points:"):
-            points = int(line.split(":")[1])
-        elif line.startswith("Variables:"):
-            if count is None:
-                raise ValueError("raw file names its variables before their count")
-            for j in range(count):
-                fields = lines[i + 1 + j].split()
-                if len(fields) < 3 or int(fields[0]) != j:
-                    raise ValueError(f"garbled variable line {i + 2 + j}")
-                names.append(fields[1])
-            i += count
-        elif line.startswith("Values:"):
-            break
-        i += 1
-    else:
-        raise ValueError("raw file has no Values section")
-    if not names or points is None:
-        raise ValueError("raw file header is incomplete")
-    numbers = []
-    for line in lines[i + 1:]:
-        fields = line.split()
-        if not fields:
-            continue
-        numbers.append(float(fields[-1]))
-    expected = points * len(names)
-    if len(numbers) != expected:
-        raise ValueError(f"raw file holds {len(numbers)} values, expected {expected}")
-    data = np.array(numbers).reshape(points, len(names))
-    return {name: data[:, k] for k, name in enumerate(names)}
 
 
 def table(raw, polarity, width_um, op=None):

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 import gmid
+import rawfile
 
 # level-1 device: ID = KP/2 W/L (VGS - VTO)^2 (1 + LAMBDA VDS)
 SQUARE_LAW = {
@@ -54,7 +55,7 @@ def test_pmos_sign_and_trend():
 
 def test_missing_raw_fails(tmp_path):
     with pytest.raises(ValueError):
-        gmid.read_raw(tmp_path / "absent.raw")
+        rawfile.read_raw(tmp_path / "absent.raw")
 
 
 def test_truncated_raw_fails(tmp_path):
@@ -74,15 +75,15 @@ def test_truncated_raw_fails(tmp_path):
         ]
     )
     good.write_text(text)
-    assert gmid.read_raw(good)["i(vd)"][2] == pytest.approx(4e-9)
+    assert rawfile.read_raw(good)["i(vd)"][2] == pytest.approx(4e-9)
     cut = tmp_path / "cut.raw"
     cut.write_text(text.rsplit("\n", 1)[0])
     with pytest.raises(ValueError):
-        gmid.read_raw(cut)
+        rawfile.read_raw(cut)
 
 
 def test_garbled_header_fails(tmp_path):
     raw = tmp_path / "garbled.raw"
     raw.write_text("Title: sweep\nNo. Points: 2\nVariables:\n\t0\tv(v-sweep)\tvoltage\nValues:\n 0\t0.0\n")
     with pytest.raises(ValueError):
-        gmid.read_raw(raw)
+        rawfile.read_raw(raw)
