@@ -43,9 +43,10 @@ XMGB6 GATE NF VSS VSS sg13_hv_nmos w=2u l=4u ng=1
 XMGB7 GATE NF VSS VSS sg13_hv_nmos w=2u l=4u ng=1
 XMGB8 GATE NF VSS VSS sg13_hv_nmos w=2u l=4u ng=1
 
-* margin, 2 uA into GATE, so A1 sinks 1.4 to 2 uA at 0.1 mA over A2's offset current
+* margin, 3 uA into GATE: A1 sinks about 3 uA at 0.1 mA, where its G1 w1 is 1.2 S/s
 XMM1 GATE IREF VIN VIN sg13_hv_pmos w=4u l=4u ng=1
 XMM2 GATE IREF VIN VIN sg13_hv_pmos w=4u l=4u ng=1
+XMM3 GATE IREF VIN VIN sg13_hv_pmos w=4u l=4u ng=1
 
 * bleed feed-forward, 4.5 uA: R_G current step from 0.1 to 2.1 mA (4.0 uA ss, 4.6 uA tt, 5.7 uA ff)
 XMFS GATE BLEED NFF VSS sg13_hv_nmos w=2u l=0.45u ng=1

@@ -1,0 +1,20 @@
+* Wadlo output noise from 10 Hz to 100 kHz, bench reference noiseless
+.include $ROOT/ip/wadlo_analog.spice
+.include $ROOT/benches/settled.inc
+
+VIN vin 0 {vdd}
+XDUT vin 0 vout vref ibias aon en_a cal fast bleed crst t0 t1 t2 t3 t4 cmp_lv gate gate gate
++ wadlo_analog_core
+RFAST fast 0 1k
+RBLEED bleed 0 1k
+ILOAD vout 0 {iload}
+
+.control
+set num_threads=1
+op
+noise v(vout) VIN dec 20 10 100k
+setplot noise2
+let vn_uvrms = onoise_total * 1e6
+echo "vn_uvrms = $&vn_uvrms"
+.endc
+.end

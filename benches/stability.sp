@@ -1,0 +1,32 @@
+* Wadlo loop gain at the pass gate by Tian's method, regulator in run mode
+.include $ROOT/ip/wadlo_analog.spice
+.include $ROOT/benches/settled.inc
+
+VIN vin 0 {vdd}
+XDUT vin 0 vout vref ibias aon en_a cal fast bleed crst t0 t1 t2 t3 t4 cmp_lv ga1 ga gp
++ wadlo_analog_core
+RFAST fast 0 1k
+RBLEED bleed 0 1k
+ILOAD vout 0 {iload}
+
+* A1's output current, and the probe between the amplifiers and the pass gate
+VA1 ga ga1 0
+VPROBE gp ga dc 0 ac 1
+IPROBE 0 gp dc 0 ac 0
+
+.control
+set num_threads=1
+set filetype=ascii
+op
+let ia1_ua = i(VA1) * 1e6
+let vout_v = v(vout)
+echo "ia1_ua = $&ia1_ua"
+echo "vout_v = $&vout_v"
+ac dec 20 1 100meg
+write stability_v.raw v(ga) v(gp)
+alter VPROBE ac = 0
+alter IPROBE ac = 1
+ac dec 20 1 100meg
+write stability_i.raw i(VPROBE)
+.endc
+.end

@@ -1,0 +1,31 @@
+* Wadlo loop gain at the pass gate with FAST and BLEED high, the ramp's operating points
+.include $ROOT/ip/wadlo_analog.spice
+.include $ROOT/benches/settled.inc
+
+VIN vin 0 {vdd}
+XDUT vin 0 vout vref ibias aon en_a cal fast bleed crst t0 t1 t2 t3 t4 cmp_lv ga1 ga gp
++ wadlo_analog_core
+* FAST and BLEED high; {iload} is the pass current, of which the bleed draws about 2 mA
+RFAST aon fast 1k
+RBLEED aon bleed 1k
+ILOAD vout 0 {iload - 2m}
+
+* A1's output current, and the probe between the amplifiers and the pass gate
+VA1 ga ga1 0
+VPROBE gp ga dc 0 ac 1
+IPROBE 0 gp dc 0 ac 0
+
+.control
+set num_threads=1
+set filetype=ascii
+op
+let vout_v = v(vout)
+echo "vout_v = $&vout_v"
+ac dec 20 1 100meg
+write stability_v.raw v(ga) v(gp)
+alter VPROBE ac = 0
+alter IPROBE ac = 1
+ac dec 20 1 100meg
+write stability_i.raw i(VPROBE)
+.endc
+.end

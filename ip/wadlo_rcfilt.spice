@@ -1,0 +1,28 @@
+* wadlo_rcfilt: low-pass copy of VOUT for A2
+.subckt wadlo_rcfilt IN OUT VSS FAST FASTB
+
+* short constant, R_F with the switch into C: 2.5 us
+XRF IN MID VSS rppd w=0.5u l=180u
+
+* long constant, R_S in eight segments: 48 MOhm, about 1.4 ms with C
+XRS1 MID S1 VSS rhigh w=0.5u l=2030u
+XRS2 S1 S2 VSS rhigh w=0.5u l=2030u
+XRS3 S2 S3 VSS rhigh w=0.5u l=2030u
+XRS4 S3 S4 VSS rhigh w=0.5u l=2030u
+XRS5 S4 S5 VSS rhigh w=0.5u l=2030u
+XRS6 S5 S6 VSS rhigh w=0.5u l=2030u
+XRS7 S6 S7 VSS rhigh w=0.5u l=2030u
+XRS8 S7 OUT VSS rhigh w=0.5u l=2030u
+
+* bypass of R_S while FAST is high
+* The PMOS well sits on IN, so its junctions at MID and OUT see no bias in steady state and
+* leak nothing through R_S. The NMOS, minimum size, only covers the ramp below about 0.8 V.
+XSP MID FASTB OUT IN sg13_hv_pmos w=10u l=0.4u ng=2
+XSN MID FAST OUT VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+
+* filter capacitor, bottom plate on VSS: 25 pF
+XC1 OUT VSS cap_cmim w=65u l=65u
+XC2 OUT VSS cap_cmim w=65u l=65u
+XC3 OUT VSS cap_cmim w=65u l=65u
+XC4 OUT VSS cap_cmim w=65u l=65u
+.ends wadlo_rcfilt

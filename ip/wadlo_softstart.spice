@@ -1,0 +1,26 @@
+* wadlo_softstart: reference ramp for A1 and output bleed
+.subckt wadlo_softstart VIN VSS IREF FB VOUT SS CAL CALB BLEED BLEEDB
+
+* bias in, 10:1 down to 0.1 uA
+* Long unit fingers in moderate inversion (gm/ID near 10) keep the ratio within a few percent
+* over VIN - SS from 0.6 to 3.6 V, which sets the slope together with the capacitor.
+XMR IREF IREF VIN VIN sg13_hv_pmos w=20u l=8u ng=10
+XMS D IREF VIN VIN sg13_hv_pmos w=2u l=8u ng=1
+
+* steering, wells on the common source
+XST SS CAL D D sg13_hv_pmos w=1u l=1u ng=1
+XSD VSS CALB D D sg13_hv_pmos w=1u l=1u ng=1
+
+* ramp capacitor: 10 pF, 10 mV/us at SS
+XCS SS VSS cap_cmim w=81u l=81u
+
+* SS follows FB in calibration
+XSF SS CAL FB VSS sg13_hv_nmos w=1u l=0.45u ng=1
+
+* bleed, 2 mA at 1.2 V
+XRB VOUT BL VSS rppd w=10u l=20u
+XMB BL BLEED VSS VSS sg13_hv_nmos w=100u l=0.45u ng=10
+
+* SS wire to A1
+XCW SS VSS cparasitic c=20f
+.ends wadlo_softstart
