@@ -25,7 +25,7 @@ build/rtl/wadlo_cal.vvp: $(RTL)
 	iverilog -g2012 -o $@ $(RTL)
 
 # main job
-signoff: setup
+signoff: setup rtl
 	signoff run signoff/wadlo.toml
 
 pytest: setup

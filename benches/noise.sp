@@ -2,7 +2,7 @@
 .include $ROOT/ip/wadlo_analog.spice
 .include $ROOT/benches/settled.inc
 
-VIN vin 0 {vdd}
+VIN vin 0 dc {vdd} ac 1
 XDUT vin 0 vout vref ibias aon en_a cal fast bleed crst t0 t1 t2 t3 t4 cmp_lv gate gate gate
 + wadlo_analog_core
 RFAST fast 0 1k

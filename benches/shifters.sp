@@ -4,6 +4,7 @@ Wadlo calibration logic through the level shifters, with a comparator stand-in
 .model cal_cosim d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/wadlo_cal.vvp"])
 
 .param answer = 12
+* The delays below are read on the edges that a search for code 12 makes.
 .csparam answer = {answer}
 
 * supplies
@@ -11,7 +12,8 @@ VVIN vin 0 {vdd}
 VAON vdd_aon 0 {vdd_aon}
 
 * clock and enable through the pad resistance
-VCLK clk_src 0 pulse(0 {vdd_aon} 1u 5n 5n 995n 2u)
+* d_cosim passes no EN edge at time zero, so the logic clears at the first clock edge with EN low.
+VCLK clk_src 0 pulse(0 {vdd_aon} 20n 5n 5n 995n 2u)
 RCLK clk_src clk_in 1k
 VEN en_src 0 pwl(0 0 4.3u 0 4.31u {vdd_aon})
 REN en_src en_in 1k
@@ -123,6 +125,15 @@ end
 let done_time = -1
 meas tran done_time trig v(en_in) val=$&half_aon rise=1 targ v(done) val=$&half_aon rise=1
 
+* logic cleared before the first clock edge, with EN low from the start
+let early_state = -1
+meas tran early_state find v(cal_y) at=0.5u
+let cleared = early_state gt 0.9*rail_in
+meas tran early_state find v(trim4_y) at=0.5u
+let cleared = cleared and early_state gt 0.9*rail_in
+meas tran early_state find v(en_a_y) at=0.5u
+let cleared = cleared and early_state lt 0.1*rail_in
+
 * final code and levels, every pair full swing and complementary
 let code = 0
 let bad_levels = 0
@@ -152,7 +163,7 @@ end
 let run_mode = v(en_a_y)[last] gt 0.9*rail_in and v(cal_y)[last] lt 0.1*rail_in and v(fast_y)[last] lt 0.1*rail_in and v(bleed_y)[last] lt 0.1*rail_in and v(done)[last] gt 0.9*rail_aon and v(cmp_lv)[last] lt 0.1*rail_aon
 
 let unknown = 0
-if missing gt 0 or bad_levels gt 0 or code ne answer or done_time lt 0 or run_mode eq 0
+if missing gt 0 or bad_levels gt 0 or code ne answer or done_time lt 0 or run_mode eq 0 or cleared eq 0
   let unknown = 1
 end
 

@@ -58,8 +58,10 @@ XBB tail sense_b boost VIN sg13_hv_pmos w=4u l=0.4u ng=1
 XS1N TN CALB drive VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XS1P TN CAL drive VIN sg13_hv_pmos w=2u l=0.4u ng=1
 * W/L = 20: 3 uA light load is 150 nA a square (gm/ID 21, gm6 64 uS), and the first stage
-* can still drive it to 190 uA at the slow corner with SS at 0 V
-XM6 OUT drive VSS VSS sg13_hv_nmos w=20u l=1u ng=2
+* can still drive it to 190 uA at the slow corner with SS at 0 V.
+* L = 2 um for rds: GATE follows VIN, and at L = 1 um the device's own rds turned supply
+* ripple into 1 uA/V at GATE, which R_G made 50 mV/V of pass gate drive.
+XM6 OUT drive VSS VSS sg13_hv_nmos w=40u l=2u ng=4
 
 * dominant pole
 * C1 346 pF sets G1 w1 = beta gm1 gm6 / C1 to 1.2 S/s at 3 uA. gm6 is a weak-inversion
@@ -75,7 +77,7 @@ XC1 hold VSS cap_cmim w=480u l=480u
 * current enough to preset C1 within 21 us at the slow corner
 XTF trip_feed IB VIN VIN sg13_hv_pmos w=120u l=4u ng=60
 XTS trip CALB trip_feed VIN sg13_hv_pmos w=10u l=0.4u ng=1
-XM6R trip trip VSS VSS sg13_hv_nmos w=100u l=1u ng=10
+XM6R trip trip VSS VSS sg13_hv_nmos w=200u l=2u ng=20
 XPRN trip CAL hold VSS sg13_hv_nmos w=10u l=0.45u ng=1
 XPRP trip CALB hold VIN sg13_hv_pmos w=10u l=0.4u ng=1
 * minimum complementary switch, its charge is about 0.05 step at the bare node
@@ -85,7 +87,7 @@ XCRP TN CRSTB trip VIN sg13_hv_pmos w=1u l=0.4u ng=1
 * comparator
 * A twelfth of the output device against two 125 nA fingers trips at the replica level.
 * The decide node is held low in run mode. CMP high means VOUT would sit low.
-XM7 decide TN VSS VSS sg13_hv_nmos w=1.67u l=1u ng=1
+XM7 decide TN VSS VSS sg13_hv_nmos w=3.33u l=2u ng=1
 XM7F decide_feed IB VIN VIN sg13_hv_pmos w=2u l=4u ng=2
 XM7S decide CALB decide_feed VIN sg13_hv_pmos w=2u l=0.4u ng=1
 XM7D decide CALB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1

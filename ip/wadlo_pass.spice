@@ -5,8 +5,8 @@
 XMP VOUT GATE VIN VIN sg13_hv_pmos w=4000u l=0.4u ng=400
 XCG GATE VSS cparasitic c=500f
 
-* R_G, 35 kOhm of rppd: gate pole near 0.7 MHz with 5 pF
-XRG VIN GATE VSS rppd w=2u l=269u
+* R_G, 45 kOhm of rppd: gate pole near 0.6 MHz with 5.5 pF
+XRG VIN GATE VSS rppd w=2u l=346u
 
 * bias: 1 uA in, folded to an NMOS line
 XMPD IREF IREF VIN VIN sg13_hv_pmos w=4u l=4u ng=1
@@ -20,14 +20,14 @@ XMRS2 D1 NB VSS VSS sg13_hv_nmos w=4u l=4u ng=1
 XCD1 D1 VIN cap_cmim w=18u l=18u
 
 * R_rep = 8 x R_G in the same segments, so VSG_R / R_rep tracks R_G
-XRR1 VIN NR1 VSS rppd w=2u l=269u
-XRR2 NR1 NR2 VSS rppd w=2u l=269u
-XRR3 NR2 NR3 VSS rppd w=2u l=269u
-XRR4 NR3 NR4 VSS rppd w=2u l=269u
-XRR5 NR4 NR5 VSS rppd w=2u l=269u
-XRR6 NR5 NR6 VSS rppd w=2u l=269u
-XRR7 NR6 NR7 VSS rppd w=2u l=269u
-XRR8 NR7 Z VSS rppd w=2u l=269u
+XRR1 VIN NR1 VSS rppd w=2u l=346u
+XRR2 NR1 NR2 VSS rppd w=2u l=346u
+XRR3 NR2 NR3 VSS rppd w=2u l=346u
+XRR4 NR3 NR4 VSS rppd w=2u l=346u
+XRR5 NR4 NR5 VSS rppd w=2u l=346u
+XRR6 NR5 NR6 VSS rppd w=2u l=346u
+XRR7 NR6 NR7 VSS rppd w=2u l=346u
+XRR8 NR7 Z VSS rppd w=2u l=346u
 
 * follower closing the loop: carries VSG_R / R_rep, about 1.8 uA
 XMF NF D1 Z Z sg13_hv_pmos w=4u l=1u ng=1

@@ -14,7 +14,7 @@ XRS6 S5 S6 VSS rhigh w=0.5u l=2030u
 XRS7 S6 S7 VSS rhigh w=0.5u l=2030u
 XRS8 S7 OUT VSS rhigh w=0.5u l=2030u
 
-* bypass of R_S while FAST is high
+* bypass of R_S while FAST is high, PMOS wide for a few kOhm at 1.2 V from VIN = 2.0 V
 * The PMOS well sits on IN, so its junctions at MID and OUT see no bias in steady state and
 * leak nothing through R_S. The NMOS, minimum size, only covers the ramp below about 0.8 V.
 XSP MID FASTB OUT IN sg13_hv_pmos w=10u l=0.4u ng=2

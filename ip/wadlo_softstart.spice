@@ -7,17 +7,17 @@
 XMR IREF IREF VIN VIN sg13_hv_pmos w=20u l=8u ng=10
 XMS D IREF VIN VIN sg13_hv_pmos w=2u l=8u ng=1
 
-* steering, wells on the common source
+* steering, minimum size, wells on the common source
 XST SS CAL D D sg13_hv_pmos w=1u l=1u ng=1
 XSD VSS CALB D D sg13_hv_pmos w=1u l=1u ng=1
 
 * ramp capacitor: 10 pF, 10 mV/us at SS
 XCS SS VSS cap_cmim w=81u l=81u
 
-* SS follows FB in calibration
+* SS follows FB in calibration, minimum switch
 XSF SS CAL FB VSS sg13_hv_nmos w=1u l=0.45u ng=1
 
-* bleed, 2 mA at 1.2 V
+* bleed, 2 mA at 1.2 V, switch wide for under 60 Ohm at 2.0 V
 XRB VOUT BL VSS rppd w=10u l=20u
 XMB BL BLEED VSS VSS sg13_hv_nmos w=100u l=0.45u ng=10
 
