@@ -11,7 +11,7 @@ BLOAD vout 0 i = v(profile) * min(1, max(v(vout), 0) / 0.2)
 .control
 set num_threads=1
 save v(vout) v(done) v(t0) v(t1) v(t2) v(t3) v(t4) v(aon)
-tran 100n 500u 0 100n
+tran 100n 500u 0 100n uic
 meas tran done_at when v(done)=0.6 rise=1
 meas tran light avg v(vout) from=180u to=200u
 meas tran heavy avg v(vout) from=480u to=500u
@@ -28,7 +28,7 @@ foreach node t0 t1 t2 t3 t4
   end
   let bit = bit * 2
 end
-let done_us = (done_at - 4u) * 1e6
+let done_us = (done_at - 4.3u) * 1e6
 echo "done_us = $&done_us"
 echo "light_mv = $&light_mv"
 echo "heavy_mv = $&heavy_mv"

@@ -5,10 +5,10 @@
 VIN vin 0 {vdd}
 XDUT vin 0 vout vref ibias aon en_a cal fast bleed crst t0 t1 t2 t3 t4 cmp_lv ga1 ga gp
 + wadlo_analog_core
-* FAST and BLEED high; {iload} is the pass current, of which the bleed draws about 2 mA
+* FAST and BLEED high; {iload} is the pass current, of which the bleed draws about 4.5 mA
 RFAST aon fast 1k
 RBLEED aon bleed 1k
-ILOAD vout 0 {iload - 2m}
+ILOAD vout 0 {iload - 4.5m}
 
 * A1's output current, and the probe between the amplifiers and the pass gate
 VA1 ga ga1 0

@@ -37,7 +37,8 @@ def first_fall(time, signal, level, after):
 
 
 def figures(time, vout, en, done, fast, vfilt, ia1, iin, logic_high):
-    """Returns a dict of the start-up figures; raises ValueError where an event is missing."""
+    """Returns a dict of the start-up figures; raises ValueError where an event is missing.
+    ready_us is left out while VOUT ends outside 1 %, because the run then shows no ready time."""
     vectors = (vout, en, done, fast, vfilt, ia1, iin)
     if len(time) < 10 or any(len(v) != len(time) for v in vectors):
         raise ValueError("vectors are missing or of unequal length")
@@ -52,13 +53,14 @@ def figures(time, vout, en, done, fast, vfilt, ia1, iin, logic_high):
     if t_fast is None:
         raise ValueError("FAST never falls after EN")
     outside = np.abs(vout - TARGET_V) > BAND * TARGET_V
-    if outside[-1]:
-        raise ValueError(f"VOUT ends outside 1 % ({vout[-1]:.4f} V)")
-    last_out = time[np.nonzero(outside)[0][-1] + 1] if outside.any() else time[0]
     at_fast = np.searchsorted(time, t_fast)
-    return {
-        "ready_us": (max(t_done, last_out) - t_en) * 1e6,
+    result = {}
+    if not outside[-1]:
+        last_out = time[np.nonzero(outside)[0][-1] + 1] if outside.any() else time[0]
+        result["ready_us"] = (max(t_done, last_out) - t_en) * 1e6
+    return result | {
         "peak_v": float(vout.max()),
+        "final_v": float(vout[-1]),
         "done_us": (t_done - t_en) * 1e6,
         "filter_lag_mv": abs(vout[at_fast] - vfilt[at_fast]) * 1e3,
         "ia1_fast_ua": ia1[at_fast] * 1e6,

@@ -48,7 +48,7 @@ XMM1 GATE IREF VIN VIN sg13_hv_pmos w=4u l=4u ng=1
 XMM2 GATE IREF VIN VIN sg13_hv_pmos w=4u l=4u ng=1
 XMM3 GATE IREF VIN VIN sg13_hv_pmos w=4u l=4u ng=1
 
-* bleed feed-forward, 4.5 uA: R_G current step from 0.1 to 2.1 mA (4.0 uA ss, 4.6 uA tt, 5.7 uA ff)
+* bleed feed-forward, 4.5 uA: R_G current step from 0.1 to 5 mA (4.4 uA ss, 5.0 uA tt, 6.0 uA ff)
 XMFS GATE BLEED NFF VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XMFF1 NFF NB VSS VSS sg13_hv_nmos w=2u l=4u ng=1
 XMFF2 NFF NB VSS VSS sg13_hv_nmos w=2u l=4u ng=1

@@ -1,8 +1,9 @@
 * wadlo_rcfilt: low-pass copy of VOUT for A2
 .subckt wadlo_rcfilt IN OUT VSS FAST FASTB
 
-* short constant, R_F with the switch into C: 2.5 us
-XRF IN MID VSS rppd w=0.5u l=180u
+* short constant, R_F with the switch into C: 0.2 us. The ramp makes VOUT lead VFILT by S tau_F,
+* and at 2.5 us that 50 mV drove A2 past its linear range, so it fought A1 with 40 uA through the ramp.
+XRF IN MID VSS rppd w=0.5u l=15u
 
 * long constant, R_S in eight segments: 48 MOhm, about 1.4 ms with C
 XRS1 MID S1 VSS rhigh w=0.5u l=2030u

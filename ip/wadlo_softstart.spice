@@ -17,8 +17,10 @@ XCS SS VSS cap_cmim w=81u l=81u
 * SS follows FB in calibration, minimum switch
 XSF SS CAL FB VSS sg13_hv_nmos w=1u l=0.45u ng=1
 
-* bleed, 2 mA at 1.2 V, switch wide for under 60 Ohm at 2.0 V
-XRB VOUT BL VSS rppd w=10u l=20u
+* bleed, 4.5 mA at 1.2 V, switch wide for under 60 Ohm at 2.0 V
+* At 2 mA the pass device still had to shed 20 mA at arrival and VOUT overshot by 50 mV.
+* 4.5 mA matches the gate feed-forward in wadlo_pass (the R_G current step from 0.1 to 5 mA).
+XRB VOUT BL VSS rppd w=20u l=18u
 XMB BL BLEED VSS VSS sg13_hv_nmos w=100u l=0.45u ng=10
 
 * SS wire to A1

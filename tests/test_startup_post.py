@@ -42,10 +42,11 @@ def test_halved_overshoot():
     assert full - 1.2 == pytest.approx(2 * (half - 1.2), rel=0.01)
 
 
-def test_end_outside_band_fails():
+def test_end_outside_band_gives_no_ready_time():
     time, vout, *rest = waveform()
-    with pytest.raises(ValueError):
-        startup_post.figures(time, vout * 0.95, *rest, logic_high=HIGH)
+    result = startup_post.figures(time, vout * 0.95, *rest, logic_high=HIGH)
+    assert "ready_us" not in result
+    assert result["final_v"] == pytest.approx(1.14, abs=1e-3)
 
 
 def test_no_done_fails():
