@@ -7,7 +7,8 @@ XDUT vin 0 vout vref ibias aon en_a cal fast bleed crst t0 t1 t2 t3 t4 cmp_lv ga
 + wadlo_analog_core
 RFAST fast 0 1k
 RBLEED bleed 0 1k
-ILOAD vout 0 {iload}
+* load with 0.2 V of compliance, so that no operating point can pull VOUT below VSS
+BLOAD vout 0 i = {iload} * min(1, max(v(vout), 0) / 0.2)
 
 .control
 set num_threads=1

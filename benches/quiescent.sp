@@ -8,7 +8,8 @@ XDUT vin 0 vout vref ibias aon en_a cal fast bleed crst t0 t1 t2 t3 t4 cmp_lv ga
 RFAST fast 0 1k
 RBLEED bleed 0 1k
 VSENSE vout load 0
-ILOAD load 0 {iload}
+* load with 0.2 V of compliance, so that no operating point can pull VOUT below VSS
+BLOAD load 0 i = {iload} * min(1, max(v(load), 0) / 0.2)
 
 .control
 set num_threads=1

@@ -8,7 +8,8 @@ XDUT vin 0 vout vref ibias aon en_a cal fast bleed crst t0 t1 t2 t3 t4 cmp_lv ga
 * FAST and BLEED high; {iload} is the pass current, of which the bleed draws about 4.5 mA
 RFAST aon fast 1k
 RBLEED aon bleed 1k
-ILOAD vout 0 {iload - 4.5m}
+* load with 0.2 V of compliance, so that no operating point can pull VOUT below VSS
+BLOAD vout 0 i = {iload - 4.5m} * min(1, max(v(vout), 0) / 0.2)
 
 * A1's output current, and the probe between the amplifiers and the pass gate
 VA1 ga ga1 0
