@@ -79,7 +79,9 @@ kit's models at the corners of the specification (typ: tt, 3.3 V, 27 C; slow: ss
 | Start-up peak, 0.1 / 20 mA | 1.32 V | 1.207 / 1.184 | 1.227 / 1.205 | 1.227 / 1.187 | startup, 270 | met |
 | VOUT - VFILT at the FAST edge | 1 mV | 0.04 / 0.16 | 0.04 / 0.12 | 0.08 / 0.11 | startup, 270 | met |
 | Ready time, 0.1 / 20 mA | 150 us | 129.7 / none | none / none | none / none | startup, 270 | pending: VOUT ends 1.170 to 1.227 V |
-| Output error after calibration | 8 mV | see pending | | | regulation, 700 | pending |
+| Output error after calibration, nominal | 8 mV | 5.0 | 22.5 | 27.2 | regulation, 700 | pending (met at typ only) |
+| Output error, typ process, 2.0 / 3.6 V and -40 / 125 C | 8 mV | 24.5 to 39.8 | | | regulation, 700 | pending |
+| Output error under mismatch, 6 samples | 8 mV | 7.8 to 15.5 | 9.0 to 28.3 | 16.2 to 30.3 | regulation, 700 | pending |
 | Trim step over -40 to 125 C | 1.2 to 2.0 mV | 1.46 to 1.52 | 1.59 to 1.66 | 1.32 to 1.37 | trim_step, 2 | met |
 | Trim step drift | 7 % | 2.8 | 3.2 | 2.4 | trim_step, 2 | met |
 | Comparator decision from the opposite state | 1 us | 0.40 | 0.25 | 0.57 | comparator, 10 | met |
@@ -87,8 +89,9 @@ kit's models at the corners of the specification (typ: tt, 3.3 V, 27 C; slow: ss
 | Logic bench failures, unknown outputs after reset | 0 | 0, 0 | | | logic_bench, logic_reset, 1 | met |
 | Worst shifter delay | 50 ns | 3.0 | 6.1 | 2.6 | shifters, 70 | met |
 
-Typical and corner figures are from `signoff sim BENCH --corner C` runs of this revision; the start-up figures
-from the startup bench with the calibration logic in d_cosim. The full list of what is open is `signoff/pending`.
+Figures are from `signoff sim BENCH --corner C` runs of this revision and, for the regulation rows, from the
+sign-off run (`make test`, 28 minutes on 8 cores); the start-up and regulation figures come from the whole
+circuit with the calibration logic in d_cosim. All are schematic figures. The full list of what is open is `signoff/pending`.
 
 ## What differs from the plan
 
