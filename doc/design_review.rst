@@ -102,14 +102,14 @@ row is on the pending list.
      - At 0.1 mA the arrival overshoots by tens of mV and cannot drain by 150 us (fourth case of the
        fourth reading).
      - serious
-     - A 2 mA bleed on VOUT during the ramp, switched off with a gate feed-forward.
+     - A bleed on VOUT during the ramp (4.5 mA), switched off with a gate feed-forward.
      - startup and restart at 0.1 mA
    * - R15
      - A fixed gate sink either cuts A1 off hot or loads it several times over cold at 0.1 mA
        (fifth case of the fourth reading).
      - serious
      - The gate sink is V_SG of a replica at the 0.1 mA density across rppd matched to R_G, less a
-       fixed 2 uA that A1 carries.
+       fixed 3 uA that A1 carries.
      - stability (A1's output current at -40 and 125 C, 1 to 8 uA)
    * - R16
      - Switching the bleed off at light load is a step A1 needs about 200 us to follow.
