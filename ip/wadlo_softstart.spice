@@ -1,5 +1,6 @@
 * wadlo_softstart: reference ramp for A1 and output bleed
 .subckt wadlo_softstart VIN VSS IREF FB VOUT SS CAL CALB BLEED BLEEDB
+* BLEEDB is not used inside: the bleed switch needs only BLEED.
 
 * bias in, 10:1 down to 0.1 uA
 * Long unit fingers in moderate inversion (gm/ID near 10) keep the ratio within a few percent

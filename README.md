@@ -64,33 +64,34 @@ Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed 
 
 Figures from `signoff sim` and the sign-off run on the schematic netlists (no layout is drawn yet), with the
 kit's models at the corners of the specification (typ: tt, 3.3 V, 27 C; slow: ss, 2.0 V, -40 C; fast: ff,
-3.6 V, 125 C). CPU seconds are for one run of the bench on this machine.
+3.6 V, 125 C). The last column gives the seconds of one run of the bench in the sign-off run (one ngspice
+thread a run, eight runs at once on this machine).
 
 | Row | Limit | typ | slow | fast | Bench, CPU s a run | State |
 |---|---|---|---|---|---|---|
-| Excursion, load rising (2.0 / 3.6 V) | 50 mV | 22.1 / 20.8 | 18.5 / 17.2 | 28.1 / 26.9 | load_step, 150 | met |
-| Excursion, load falling (2.0 / 3.6 V) | 50 mV | 25.0 / 23.5 | 19.3 / 17.9 | 36.6 / 35.1 | load_step, 150 | met (30 mV stretch missed fast) |
-| Phase margin, 0.1 / 20 mA | 45 deg | 80.4 / 66.4 | 79.1 / 62.5 | 80.4 / 73.8 | stability, 6 | met |
-| Phase margin, FAST and BLEED high, 4.6 / 24.5 mA | 45 deg | 87.1 / 86.3 | 90.2 / 80.4 | 80.8 / 87.0 | stability_ramp, 6 | met |
-| A1 output current at 0.1 mA, -40 / 125 C | 1 to 8 uA | 2.41 / 2.47 | 2.96 / 2.89 | 2.16 / 2.26 | stability, 6 | met |
-| PSRR at 10 kHz, 10 mA, 2.0 V | 40 dB | 45.1 | 45.2 | 44.6 | psrr, 6 | met |
-| Quiescent current at 0.1 mA | 50 uA | 36.1 | 36.7 | 33.2 | quiescent, 60 | met (held at typ) |
-| Output noise 10 Hz to 100 kHz, 0.1 / 20 mA | 60 uV | 19.1 / 26.1 | | | noise, 10 | met (stretch, .noise estimate) |
-| Start-up peak, 0.1 / 20 mA | 1.32 V | 1.207 / 1.184 | 1.227 / 1.205 | 1.227 / 1.187 | startup, 270 | met |
-| VOUT - VFILT at the FAST edge | 1 mV | 0.04 / 0.16 | 0.04 / 0.12 | 0.08 / 0.11 | startup, 270 | met |
-| Ready time, 0.1 / 20 mA | 150 us | 129.7 / none | none / none | none / none | startup, 270 | pending: VOUT ends 1.170 to 1.227 V |
-| Output error after calibration, nominal | 8 mV | 5.0 | 22.5 | 27.2 | regulation, 700 | pending (met at typ only) |
-| Output error, typ process, 2.0 / 3.6 V and -40 / 125 C | 8 mV | 24.5 to 39.8 | | | regulation, 700 | pending |
-| Output error under mismatch, 6 samples | 8 mV | 7.8 to 15.5 | 9.0 to 28.3 | 16.2 to 30.3 | regulation, 700 | pending |
-| Trim step over -40 to 125 C | 1.2 to 2.0 mV | 1.46 to 1.52 | 1.59 to 1.66 | 1.32 to 1.37 | trim_step, 2 | met |
-| Trim step drift | 7 % | 2.8 | 3.2 | 2.4 | trim_step, 2 | met |
-| Comparator decision from the opposite state | 1 us | 0.40 | 0.25 | 0.57 | comparator, 10 | met |
-| A2 current at 25 mV | 10 uA | 18.9 | 25.0 | 11.6 | a2_drive, 5 | met |
-| Logic bench failures, unknown outputs after reset | 0 | 0, 0 | | | logic_bench, logic_reset, 1 | met |
-| Worst shifter delay | 50 ns | 3.0 | 6.1 | 2.6 | shifters, 70 | met |
+| Excursion, load rising (2.0 / 3.6 V) | 50 mV | 22.1 / 20.8 | 18.5 / 17.2 | 28.1 / 26.9 | load_step, 81 to 94 | met |
+| Excursion, load falling (2.0 / 3.6 V) | 50 mV | 25.0 / 23.5 | 19.3 / 17.9 | 36.6 / 35.1 | load_step, 81 to 94 | met (30 mV stretch missed fast) |
+| Phase margin, 0.1 / 20 mA | 45 deg | 80.4 / 66.4 | 79.1 / 62.5 | 80.4 / 73.8 | stability, 6 to 18 | met |
+| Phase margin, FAST and BLEED high, 4.6 / 24.5 mA | 45 deg | 87.1 / 86.3 | 90.2 / 80.4 | 80.8 / 87.0 | stability_ramp, 8 to 14 | met |
+| A1 output current at 0.1 mA, -40 / 125 C | 1 to 8 uA | 2.41 / 2.47 | 2.96 / 2.89 | 2.16 / 2.26 | stability, 6 to 18 | met |
+| PSRR at 10 kHz, 10 mA, 2.0 V | 40 dB | 45.1 | 45.2 | 44.6 | psrr, 5 to 10 | met |
+| Quiescent current at 0.1 mA | 50 uA | 36.1 | 36.7 | 33.2 | quiescent, 11 | met (held at typ) |
+| Output noise 10 Hz to 100 kHz, 0.1 / 20 mA | 60 uV | 19.1 / 26.1 | | | noise, 6 to 7 | met (stretch, .noise estimate) |
+| Start-up peak, 0.1 / 20 mA | 1.32 V | 1.207 / 1.184 | 1.227 / 1.205 | 1.227 / 1.187 | startup, 183 to 238 | met |
+| VOUT - VFILT at the FAST edge | 1 mV | 0.04 / 0.16 | 0.04 / 0.12 | 0.08 / 0.11 | startup, 183 to 238 | met |
+| Ready time, 0.1 / 20 mA | 150 us | 129.7 / none | none / none | none / none | startup, 183 to 238 | pending: VOUT ends 1.170 to 1.227 V |
+| Output error after calibration, nominal | 8 mV | 5.0 | 22.5 | 27.2 | regulation, 281 to 427 | pending (met at typ only) |
+| Output error, typ process, 2.0 / 3.6 V and -40 / 125 C | 8 mV | 24.5 to 39.8 | | | regulation, 281 to 427 | pending |
+| Output error under mismatch, 6 samples | 8 mV | 7.8 to 15.5 | 9.0 to 28.3 | 16.2 to 30.3 | regulation, 281 to 427 | pending |
+| Trim step over -40 to 125 C | 1.2 to 2.0 mV | 1.46 to 1.52 | 1.59 to 1.66 | 1.32 to 1.37 | trim_step, 2 to 3 | met |
+| Trim step drift | 7 % | 2.8 | 3.2 | 2.4 | trim_step, 2 to 3 | met |
+| Comparator decision from the opposite state | 1 us | 0.40 | 0.25 | 0.57 | comparator, 16 to 20 | met |
+| A2 current at 25 mV | 10 uA | 18.9 | 25.0 | 11.6 | a2_drive, 3 | met |
+| Logic bench failures, unknown outputs after reset | 0 | 0, 0 | | | logic_bench, logic_reset, under 1 | met |
+| Worst shifter delay | 50 ns | 3.0 | 6.1 | 2.6 | shifters, 87 to 99 | met |
 
 Figures are from `signoff sim BENCH --corner C` runs of this revision and, for the regulation rows, from the
-sign-off run (`make test`, 28 minutes on 8 cores); the start-up and regulation figures come from the whole
+sign-off run (`make test` in a fresh clone, 28 minutes on 8 cores); the start-up and regulation figures come from the whole
 circuit with the calibration logic in d_cosim. All are schematic figures. The full list of what is open is `signoff/pending`.
 
 ## What differs from the plan
