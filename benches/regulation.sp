@@ -19,7 +19,8 @@ let light_mv = (light - 1.2) * 1e3
 let heavy_mv = (heavy - 1.2) * 1e3
 let error_mv = max(abs(light_mv), abs(heavy_mv))
 let code = 0
-let half = v(aon)[0] / 2
+* the rail ramps up from 0 V, so the logic threshold is taken at the end of the run
+let half = v(aon)[length(v(aon)) - 1] / 2
 let bit = 1
 foreach node t0 t1 t2 t3 t4
   let level = v($node)[length(v($node)) - 1]
