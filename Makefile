@@ -5,9 +5,14 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export TMPDIR := /tmp
 
-RTL := rtl/wadlo_cal.sv
+PYTHON_EXE ?= /opt/eda/bin/python3
+LAYOUT_LIB := build/layout-lib
 
-.PHONY: all setup rtl signoff test pytest gmid logic-bench logic-reset clean
+RTL := rtl/wadlo_cal.sv
+DRAWN := $(patsubst layout/%.py,%,$(wildcard layout/wadlo_*.py))
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all setup rtl layout layout-plots signoff test pytest gmid logic-bench logic-reset clean
 
 all: signoff
 
@@ -24,9 +29,22 @@ build/rtl/wadlo_cal.vvp: $(RTL)
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $(RTL)
 
-# main job
-signoff: setup rtl
-	signoff run signoff/wadlo.toml
+# drawn blocks, gdstk with the kit's PCells through KLayout's Python module
+$(LAYOUT_LIB)/.done: layout/requirements.txt
+	$(PYTHON_EXE) -m pip install --quiet --disable-pip-version-check --target $(LAYOUT_LIB) -r $<
+	touch $@
+
+layout: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py layout/kit.py $(LAYOUT_LIB)/.done
+	PYTHONPATH=$(LAYOUT_LIB):layout $(PYTHON_EXE) $<
+
+layout-plots: layout
+	$(PYTHON_EXE) layout/plot.py $(DRAWN)
+
+# main job, every configuration
+signoff: setup rtl layout
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests
