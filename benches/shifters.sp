@@ -22,39 +22,24 @@ REN en_src en_in 1k
 XLOGIC vdd_aon 0 clk_in en_in cmp_lv en_a cal fast bleed crst trim0 trim1 trim2 trim3 trim4 done
 + cal_logic
 
-* up-shifters
-XUENA vdd_aon vin 0 en_a en_a_y en_a_yb wadlo_lsup
-XUCAL vdd_aon vin 0 cal cal_y cal_yb wadlo_lsup
-XUFAST vdd_aon vin 0 fast fast_y fast_yb wadlo_lsup
-XUBLEED vdd_aon vin 0 bleed bleed_y bleed_yb wadlo_lsup
-XUCRST vdd_aon vin 0 crst crst_y crst_yb wadlo_lsup
-XUTRIM0 vdd_aon vin 0 trim0 trim0_y trim0_yb wadlo_lsup
-XUTRIM1 vdd_aon vin 0 trim1 trim1_y trim1_yb wadlo_lsup
-XUTRIM2 vdd_aon vin 0 trim2 trim2_y trim2_yb wadlo_lsup
-XUTRIM3 vdd_aon vin 0 trim3 trim3_y trim3_yb wadlo_lsup
-XUTRIM4 vdd_aon vin 0 trim4 trim4_y trim4_yb wadlo_lsup
+* up-shifter with its gate loads, 0.5 pF on each output
+.subckt lsup_loaded VDD_AON VIN VSS A Y YB
+XSHIFT VDD_AON VIN VSS A Y YB wadlo_lsup
+XCY Y VSS cap_cmim w=18u l=18u
+XCYB YB VSS cap_cmim w=18u l=18u
+.ends
 
-* gate loads, 0.5 pF on every output
-XCENA1 en_a_y 0 cap_cmim w=18u l=18u
-XCENA2 en_a_yb 0 cap_cmim w=18u l=18u
-XCCAL1 cal_y 0 cap_cmim w=18u l=18u
-XCCAL2 cal_yb 0 cap_cmim w=18u l=18u
-XCFAST1 fast_y 0 cap_cmim w=18u l=18u
-XCFAST2 fast_yb 0 cap_cmim w=18u l=18u
-XCBLEED1 bleed_y 0 cap_cmim w=18u l=18u
-XCBLEED2 bleed_yb 0 cap_cmim w=18u l=18u
-XCCRST1 crst_y 0 cap_cmim w=18u l=18u
-XCCRST2 crst_yb 0 cap_cmim w=18u l=18u
-XCTRIM01 trim0_y 0 cap_cmim w=18u l=18u
-XCTRIM02 trim0_yb 0 cap_cmim w=18u l=18u
-XCTRIM11 trim1_y 0 cap_cmim w=18u l=18u
-XCTRIM12 trim1_yb 0 cap_cmim w=18u l=18u
-XCTRIM21 trim2_y 0 cap_cmim w=18u l=18u
-XCTRIM22 trim2_yb 0 cap_cmim w=18u l=18u
-XCTRIM31 trim3_y 0 cap_cmim w=18u l=18u
-XCTRIM32 trim3_yb 0 cap_cmim w=18u l=18u
-XCTRIM41 trim4_y 0 cap_cmim w=18u l=18u
-XCTRIM42 trim4_yb 0 cap_cmim w=18u l=18u
+* up-shifters, one loaded block a control line
+XUENA vdd_aon vin 0 en_a en_a_y en_a_yb lsup_loaded
+XUCAL vdd_aon vin 0 cal cal_y cal_yb lsup_loaded
+XUFAST vdd_aon vin 0 fast fast_y fast_yb lsup_loaded
+XUBLEED vdd_aon vin 0 bleed bleed_y bleed_yb lsup_loaded
+XUCRST vdd_aon vin 0 crst crst_y crst_yb lsup_loaded
+XUTRIM0 vdd_aon vin 0 trim0 trim0_y trim0_yb lsup_loaded
+XUTRIM1 vdd_aon vin 0 trim1 trim1_y trim1_yb lsup_loaded
+XUTRIM2 vdd_aon vin 0 trim2 trim2_y trim2_yb lsup_loaded
+XUTRIM3 vdd_aon vin 0 trim3 trim3_y trim3_yb lsup_loaded
+XUTRIM4 vdd_aon vin 0 trim4 trim4_y trim4_yb lsup_loaded
 
 * comparator stand-in
 * It answers high while the code is at or below the answer, shows the opposite state while

@@ -5,15 +5,17 @@
 * and at 2.5 us that 50 mV drove A2 past its linear range, so it fought A1 with 40 uA through the ramp.
 XRF IN MID VSS rppd w=0.5u l=15u
 
-* long constant, R_S in eight segments: 48 MOhm, about 1.4 ms with C
-XRS1 MID S1 VSS rhigh w=0.5u l=2030u
-XRS2 S1 S2 VSS rhigh w=0.5u l=2030u
-XRS3 S2 S3 VSS rhigh w=0.5u l=2030u
-XRS4 S3 S4 VSS rhigh w=0.5u l=2030u
-XRS5 S4 S5 VSS rhigh w=0.5u l=2030u
-XRS6 S5 S6 VSS rhigh w=0.5u l=2030u
-XRS7 S6 S7 VSS rhigh w=0.5u l=2030u
-XRS8 S7 OUT VSS rhigh w=0.5u l=2030u
+* long constant, R_S: 48 MOhm, about 1.4 ms with C. Eight bent devices of sixteen stripes,
+* each 2030 um in the model's terms. A poly space of 0.5 um keeps the drawn stripes at l: below
+* 0.4 um the PCell pushes the contacts out and shortens the stripes.
+XRS1 MID S1 VSS rhigh w=0.5u l=125.94u b=15 ps=0.5u
+XRS2 S1 S2 VSS rhigh w=0.5u l=125.94u b=15 ps=0.5u
+XRS3 S2 S3 VSS rhigh w=0.5u l=125.94u b=15 ps=0.5u
+XRS4 S3 S4 VSS rhigh w=0.5u l=125.94u b=15 ps=0.5u
+XRS5 S4 S5 VSS rhigh w=0.5u l=125.94u b=15 ps=0.5u
+XRS6 S5 S6 VSS rhigh w=0.5u l=125.94u b=15 ps=0.5u
+XRS7 S6 S7 VSS rhigh w=0.5u l=125.94u b=15 ps=0.5u
+XRS8 S7 OUT VSS rhigh w=0.5u l=125.94u b=15 ps=0.5u
 
 * bypass of R_S while FAST is high, PMOS wide for a few kOhm at 1.2 V from VIN = 2.0 V
 * The PMOS well sits on IN, so its junctions at MID and OUT see no bias in steady state and
