@@ -12,7 +12,7 @@ RTL := rtl/wadlo_cal.sv
 DRAWN := $(patsubst layout/%.py,%,$(wildcard layout/wadlo_*.py))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup rtl layout layout-plots signoff test pytest gmid logic-bench logic-reset clean
+.PHONY: all setup rtl layout layout-plots signoff test pytest gmid logic-bench logic-reset crossings run_clock_stopped run_trim_temperature clean
 
 all: signoff
 
@@ -36,7 +36,7 @@ $(LAYOUT_LIB)/.done: layout/requirements.txt
 
 layout: $(DRAWN:%=build/gds/%.gds)
 
-build/gds/%.gds: layout/%.py layout/kit.py $(LAYOUT_LIB)/.done
+build/gds/%.gds: layout/%.py layout/kit.py layout/rows.py ip/%.spice $(LAYOUT_LIB)/.done
 	PYTHONPATH=$(LAYOUT_LIB):layout $(PYTHON_EXE) $<
 
 layout-plots: layout
@@ -65,6 +65,20 @@ logic-bench: build/logic/bench.vvp
 
 logic-reset: build/logic/reset.vvp
 	vvp -n $<
+
+# runs recorded in doc/, outside CI
+crossings: setup rtl layout
+	$(PYTHON) scripts/crossings.py
+
+run_clock_stopped: setup rtl layout
+	$(PYTHON) scripts/record_run.py doc/clock_stopped.md "Clock stopped in the ramp" \
+	  "The clock input is held low from 84.3 us, mid-ramp, at typ; the figures are read 300 to 500 us after enable." \
+	  -- signoff sim signoff/runs/wadlo.toml clock_stopped --corner typ --at iload=0.0001,0.02
+
+run_trim_temperature: setup rtl layout
+	$(PYTHON) scripts/record_run.py doc/trim_temperature.md "Trim code across temperature" \
+	  "Each run calibrates at its own temperature; cold_mv and hot_mv are the output error at DC with that code at -40 and 125 C." \
+	  -- signoff sim signoff/wadlo.toml regulation --corner typ --samples 0 --at temp=-40,125
 
 gmid: setup
 	$(PYTHON) scripts/gmid.py --out build/gmid

@@ -32,75 +32,50 @@ IGBREF vin gb_ref 15u
 XMGBD gb_ref gb_ref 0 0 sg13_hv_nmos w=10u l=2u ng=1
 XMGB out gb_ref 0 0 sg13_hv_nmos w=10u l=2u ng=1
 
-* control drivers: a level and an edge in series, 1 kOhm, two hv inverters
+* control drivers: a level and an edge in series, then the driver
+.subckt control_driver SOURCE OUT OUTB VDD VSS
+RSOURCE SOURCE IN 1k
+XN1 OUTB IN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XP1 OUTB IN VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
+XN2 OUT OUTB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XP2 OUT OUTB VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
+.ends
 
 VCALL cal_level 0 0
 VCALE cal_source cal_level PWL(0 0 1 0)
-RCAL cal_source cal_in 1k
-XNCAL1 calb cal_in 0 0 sg13_hv_nmos w=1u l=0.45u ng=1
-XPCAL1 calb cal_in vin vin sg13_hv_pmos w=2u l=0.4u ng=1
-XNCAL2 cal calb 0 0 sg13_hv_nmos w=1u l=0.45u ng=1
-XPCAL2 cal calb vin vin sg13_hv_pmos w=2u l=0.4u ng=1
+XCAL cal_source cal calb vin 0 control_driver
 
 VFASTL fast_level 0 0
 VFASTE fast_source fast_level PWL(0 0 1 0)
-RFAST fast_source fast_in 1k
-XNFAST1 fastb fast_in 0 0 sg13_hv_nmos w=1u l=0.45u ng=1
-XPFAST1 fastb fast_in vin vin sg13_hv_pmos w=2u l=0.4u ng=1
-XNFAST2 fast fastb 0 0 sg13_hv_nmos w=1u l=0.45u ng=1
-XPFAST2 fast fastb vin vin sg13_hv_pmos w=2u l=0.4u ng=1
+XFAST fast_source fast fastb vin 0 control_driver
 
 VCRSTL crst_level 0 0
 VCRSTE crst_source crst_level PWL(0 0 1 0)
-RCRST crst_source crst_in 1k
-XNCRST1 crstb crst_in 0 0 sg13_hv_nmos w=1u l=0.45u ng=1
-XPCRST1 crstb crst_in vin vin sg13_hv_pmos w=2u l=0.4u ng=1
-XNCRST2 crst crstb 0 0 sg13_hv_nmos w=1u l=0.45u ng=1
-XPCRST2 crst crstb vin vin sg13_hv_pmos w=2u l=0.4u ng=1
+XCRST crst_source crst crstb vin 0 control_driver
 
 VD0L d0_level 0 0
 VD0E d0_source d0_level PWL(0 0 1 0)
-RD0 d0_source d0_in 1k
-XND01 d0b d0_in 0 0 sg13_hv_nmos w=1u l=0.45u ng=1
-XPD01 d0b d0_in vin vin sg13_hv_pmos w=2u l=0.4u ng=1
-XND02 d0 d0b 0 0 sg13_hv_nmos w=1u l=0.45u ng=1
-XPD02 d0 d0b vin vin sg13_hv_pmos w=2u l=0.4u ng=1
+XD0 d0_source d0 d0b vin 0 control_driver
 
 VD1L d1_level 0 0
 VD1E d1_source d1_level PWL(0 0 1 0)
-RD1 d1_source d1_in 1k
-XND11 d1b d1_in 0 0 sg13_hv_nmos w=1u l=0.45u ng=1
-XPD11 d1b d1_in vin vin sg13_hv_pmos w=2u l=0.4u ng=1
-XND12 d1 d1b 0 0 sg13_hv_nmos w=1u l=0.45u ng=1
-XPD12 d1 d1b vin vin sg13_hv_pmos w=2u l=0.4u ng=1
+XD1 d1_source d1 d1b vin 0 control_driver
 
 VD2L d2_level 0 0
 VD2E d2_source d2_level PWL(0 0 1 0)
-RD2 d2_source d2_in 1k
-XND21 d2b d2_in 0 0 sg13_hv_nmos w=1u l=0.45u ng=1
-XPD21 d2b d2_in vin vin sg13_hv_pmos w=2u l=0.4u ng=1
-XND22 d2 d2b 0 0 sg13_hv_nmos w=1u l=0.45u ng=1
-XPD22 d2 d2b vin vin sg13_hv_pmos w=2u l=0.4u ng=1
+XD2 d2_source d2 d2b vin 0 control_driver
 
 VD3L d3_level 0 0
 VD3E d3_source d3_level PWL(0 0 1 0)
-RD3 d3_source d3_in 1k
-XND31 d3b d3_in 0 0 sg13_hv_nmos w=1u l=0.45u ng=1
-XPD31 d3b d3_in vin vin sg13_hv_pmos w=2u l=0.4u ng=1
-XND32 d3 d3b 0 0 sg13_hv_nmos w=1u l=0.45u ng=1
-XPD32 d3 d3b vin vin sg13_hv_pmos w=2u l=0.4u ng=1
+XD3 d3_source d3 d3b vin 0 control_driver
 
 VD4L d4_level 0 0
 VD4E d4_source d4_level PWL(0 0 1 0)
-RD4 d4_source d4_in 1k
-XND41 d4b d4_in 0 0 sg13_hv_nmos w=1u l=0.45u ng=1
-XPD41 d4b d4_in vin vin sg13_hv_pmos w=2u l=0.4u ng=1
-XND42 d4 d4b 0 0 sg13_hv_nmos w=1u l=0.45u ng=1
-XPD42 d4 d4b vin vin sg13_hv_pmos w=2u l=0.4u ng=1
+XD4 d4_source d4 d4b vin 0 control_driver
 
 * device under test, CMP loaded by a shifter input
 XA1 vin 0 inp inn ss out cmp tp_dut tn cal calb fast fastb crst crstb ib wadlo_a1
-XDAC vin 0 iref d0 d1 d2 d3 d4 d0b d1b d2b d3b d4b tp_dut tn wadlo_trimdac
+XDAC vin 0 iref d0 d1 d2 d3 d4 d0b d1b d2b d3b d4b tp_dut tn cal calb fast fastb wadlo_trimdac
 XMLS 0 cmp 0 0 sg13_hv_nmos w=1u l=0.45u ng=1
 XCMP cmp 0 cparasitic c=3f
 .control
@@ -137,7 +112,6 @@ let ok = 1
 op
 let supply = v(vin)
 let half_supply = supply/2
-alter vfastl dc = $&supply
 
 * run mode, FB servo: the step in mV
 alter vselfb dc = 1

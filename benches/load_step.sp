@@ -14,6 +14,9 @@ ILOAD load 0 pwl(0 0.1m 20u 0.1m 21u 20m 220u 20m 221u 0.1m)
 
 .control
 set num_threads=1
+* Where Newton, gmin and source stepping all fail, the operating point comes from 1 ms of
+* transient, long enough for the soft start to reach its rail.
+optran 1 1 1 1u 1m 0
 set filetype=ascii
 save v(vout) i(VSENSE)
 tran 20n 420u 0 20n

@@ -12,6 +12,9 @@ BLOAD vout 0 i = {iload} * min(1, max(v(vout), 0) / 0.2)
 
 .control
 set num_threads=1
+* Where Newton, gmin and source stepping all fail, the operating point comes from 1 ms of
+* transient, long enough for the soft start to reach its rail.
+optran 1 1 1 1u 1m 0
 save v(vout)
 op
 let vout_v = v(vout)

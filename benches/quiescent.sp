@@ -13,6 +13,9 @@ BLOAD load 0 i = {iload} * min(1, max(v(load), 0) / 0.2)
 
 .control
 set num_threads=1
+* Where Newton, gmin and source stepping all fail, the operating point comes from 1 ms of
+* transient, long enough for the soft start to reach its rail.
+optran 1 1 1 1u 1m 0
 save v(vout) i(VIN) i(VSENSE)
 tran 100n 200u
 meas tran iin avg i(VIN) from=100u to=200u

@@ -17,6 +17,9 @@ IPROBE 0 gp dc 0 ac 0
 
 .control
 set num_threads=1
+* Where Newton, gmin and source stepping all fail, the operating point comes from 1 ms of
+* transient, long enough for the soft start to reach its rail.
+optran 1 1 1 1u 1m 0
 set filetype=ascii
 op
 let ia1_ua = i(VA1) * 1e6

@@ -26,8 +26,8 @@ XMGB out gb_ref 0 0 sg13_hv_nmos w=10u l=2u ng=1
 * run-mode controls and code through source resistors
 VCAL cal_source 0 0
 VCALB calb_source 0 {vdd}
-VFAST fast_source 0 {vdd}
-VFASTB fastb_source 0 0
+VFAST fast_source 0 0
+VFASTB fastb_source 0 {vdd}
 VCRST crst_source 0 0
 VCRSTB crstb_source 0 {vdd}
 RCAL cal_source cal 1k
@@ -59,7 +59,7 @@ RD4B d4b_source d4b 1k
 
 * device under test
 XA1 vin 0 inp inn ss out cmp tp tn cal calb fast fastb crst crstb ib wadlo_a1
-XDAC vin 0 iref d0 d1 d2 d3 d4 d0b d1b d2b d3b d4b tp tn wadlo_trimdac
+XDAC vin 0 iref d0 d1 d2 d3 d4 d0b d1b d2b d3b d4b tp tn cal calb fast fastb wadlo_trimdac
 XCMP cmp 0 cparasitic c=5f
 
 .control

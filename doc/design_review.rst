@@ -136,3 +136,84 @@ row is on the pending list.
      - serious
      - No clamp: CRST resets the node after each code change and then releases it.
      - comparator (shift of A1's offset from CAL to run mode)
+   * - R21
+     - The soft start is a relaxation oscillation at 3.3 V: when CAL falls A1 pulls GATE to 0.18 V,
+       0.85 A flows from VIN, and the ramp climbs in steps every 4 to 5 us.
+     - serious
+     - A current limit in wadlo_pass; A1's tail eight times larger while CAL is low and FAST high, so
+       A1 tracks the ramp linearly; no slew boost.
+     - startup and restart (startup_input, startup_ramp and their restart rows); short_circuit
+   * - R22
+     - The hand-over after arrival leaves a DC error that A1 removes at 0.02 to 0.1 mV/us.
+     - serious
+     - The ramp's larger tail makes A1 shed the charging current at arrival. Not closed: the bleed
+       edge and the arrival still leave VOUT outside 1 % when FAST falls (see the soft-start note).
+     - startup (vout_fast_v, ready_us), restart; pending
+   * - R23
+     - C1 of 346 pF takes more MIM than a whole chip should hold; a drawn A1 fails MIM.gR.
+     - serious
+     - C1 is 100 pF (13 cmim cells, 66,645 um2) through a degenerated output device.
+     - A1's layout (drc in its configuration); the area table of the README
+   * - R24
+     - The accuracy rows read the settling tail, not the DC error.
+     - serious
+     - The regulation deck stops at DONE; regulation_dc.py runs the same netlist and seed again and
+       reads 0.1 and 20 mA at DC with the code found and with TRIM at 10000.
+     - regulation (accuracy, pretrim_error, function_typ, function)
+   * - R25
+     - Six restart runs never start: VOUT set with uic while VIN is 0 V forward-biases the pass
+       device's drain junction.
+     - serious
+     - A bench source holds VOUT through 1 Ohm while the supplies come up with EN low, following their
+       ramp, and lets go before EN rises.
+     - restart at all 18 points
+   * - R26
+     - A raised A1 tail while CAL is high would shrink the trim step to 0.3 mV.
+     - serious
+     - The ramp tail is gated by CAL low and FAST high, and the DAC replica's tail rises in the same
+       ratio, so the step holds in both states.
+     - trim_step and comparator (CAL and run mode); the comparator at codes 0 and 31 in each tail
+       state is not run
+   * - R27
+     - Shorting R_z at the FAST edge returns the residue across it as a step of VOUT.
+     - serious
+     - R_z stays in series with C1 in every state; nothing in A1 switches at the FAST edge but the
+       ramp tail, which the replica follows.
+     - stability and stability_ramp (every state of the sequence); startup (vout_fast_v)
+   * - R28
+     - A degenerated input pair breaks the comparator's decision time and the step drift.
+     - serious
+     - The output device is degenerated instead, with the trip replica and the comparator copy in
+       the same ratio.
+     - comparator (decision time), trim_step (drift)
+   * - R29
+     - Settling holds in the regulation bench would cost hours of CPU.
+     - serious
+     - The transient stops at DONE and the readings are DC operating points.
+     - the regulation bench's run time in the README
+   * - R30
+     - With 38 kOhm under the output device A1 cannot sink full load at 2.0 V and 125 C: VOUT 0.680 V
+       at typ, 1.070 V at the fast-hot crossing, and a settled short of 41.7 mA at slow.
+     - serious
+     - 19 kOhm; G1 w1 rises to about 1.9 S/s (design note on C1 at 100 pF).
+     - crossings run; short_circuit; stability at typ, 2.0 V, 125 C
+   * - R31
+     - The operating points of the extracted netlists fail to converge, or the transient fallback
+       ends on VOUT at -0.1 V.
+     - moderate
+     - rshunt of 1 TOhm in the sign-off options, and a 1 ms transient fallback in the settled
+       benches.
+     - every settled bench (stability, stability_ramp, psrr, noise, quiescent, load_step,
+       short_circuit)
+   * - R32
+     - When CAL falls, A1's non-inverting gate, held at VREF through CAL, shares its charge with FB:
+       FB kicks by about 0.2 V for 0.1 us.
+     - moderate
+     - Not fixed.
+     - startup_release and restart_release; pending
+   * - R33
+     - The bleed's gate feed-forward is sized for 0.1 mA; at 20 mA it lifts GATE by 0.17 V and VOUT
+       falls by about 35 mV, which A1 in its ramp state does not remove before FAST falls.
+     - serious
+     - Not fixed.
+     - startup at 20 mA (vout_fast_v, ready_us); pending

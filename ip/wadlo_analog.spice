@@ -22,7 +22,8 @@ XBIAS VIN VSS IBIAS ENA_H ENAB_H IB_A1 IB_DAC IB_A2 IB_SS IB_PASS wadlo_bias
 
 * accurate path
 XA1 VIN VSS FB VREF SS GATE_A1 CMP TP TN CAL_H CALB_H FAST_H FASTB_H CRST_H CRSTB_H IB_A1 wadlo_a1
-XDAC VIN VSS IB_DAC D0 D1 D2 D3 D4 D0B D1B D2B D3B D4B TP TN wadlo_trimdac
+XDAC VIN VSS IB_DAC D0 D1 D2 D3 D4 D0B D1B D2B D3B D4B TP TN CAL_H CALB_H FAST_H FASTB_H
++ wadlo_trimdac
 XSS VIN VSS IB_SS FB VOUT SS CAL_H CALB_H BLEED_H BLEEDB_H wadlo_softstart
 XDIV VOUT FB VSS wadlo_divider
 

@@ -60,6 +60,19 @@ XMFF7 NFF NB VSS VSS sg13_hv_nmos w=2u l=4u ng=1
 XMFF8 NFF NB VSS VSS sg13_hv_nmos w=2u l=4u ng=1
 XMFF9 NFF NB VSS VSS sg13_hv_nmos w=2u l=4u ng=1
 
+* current limit
+* A 2 um copy of the pass device (1/2000) into 11.4 kOhm. Past 60 to 100 mA of output its drop opens
+* XMLC, and that current, mirrored 32 times, lifts GATE against A1 and A2. The copy carries 50 nA at
+* 0.1 mA.
+XMLS sense GATE VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
+* 44 um: a settled short gives 68 mA at the fast corner and 86 mA typical
+XRLS sense VSS VSS rppd w=1u l=44u b=0
+XMLC lift sense VSS VSS sg13_hv_nmos w=2u l=1u ng=1
+XMLD lift lift VIN VIN sg13_hv_pmos w=2u l=1u ng=1
+* 32 units, so the lift outpulls A2's 0.8 mA sink when a short strikes. Four let GATE fall to 0.5 V
+* and the input peak at 0.68 A.
+XMLM GATE lift VIN VIN sg13_hv_pmos w=64u l=1u ng=32
+
 * pull-up, holds GATE at VIN while OFFB is low
 XMPU GATE OFFB VIN VIN sg13_hv_pmos w=10u l=0.4u ng=1
 .ends wadlo_pass

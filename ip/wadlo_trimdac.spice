@@ -1,5 +1,5 @@
 * Wadlo 5-bit trim DAC with a gm-replica unit current
-.subckt wadlo_trimdac VIN VSS IREF D0 D1 D2 D3 D4 D0B D1B D2B D3B D4B TP TN
+.subckt wadlo_trimdac VIN VSS IREF D0 D1 D2 D3 D4 D0B D1B D2B D3B D4B TP TN CAL CALB FAST FASTB
 
 * bias
 * 125 nA a 1 um finger at L = 4 um, as in A1
@@ -7,15 +7,25 @@ XMPB IREF IREF VIN VIN sg13_hv_pmos w=8u l=4u ng=8
 
 * fixed voltage across rppd
 * 250 nA through 60 kOhm gives 15 mV, small against 2 n UT so the pair stays linear.
-* The diode sets the pair's common mode near A1's 0.6 V.
+* The diode sets the pair's common mode near A1's 0.6 V. The resistor is bent into eight
+* stripes whose length with the seven bends is the 230 um of one straight stripe.
 XMVF top IREF VIN VIN sg13_hv_pmos w=2u l=4u ng=2
-XR0 top bottom VSS rppd w=1u l=230u b=0
+XR0 top bottom VSS rppd w=1u l=27.19u b=7 ps=0.7u
 XMVD bottom bottom VSS VSS sg13_hv_nmos w=2u l=4u ng=2
 
 * replica pair, a quarter of A1's pair
 * W/L = 15 on 250 nA is A1's current density, so its gm is a quarter of gm1 at every
 * corner and temperature, and its output 15 mV x gm1/4 (about 50 nA) follows gm1
 XMRT rtail IREF VIN VIN sg13_hv_pmos w=2u l=4u ng=2
+
+* ramp tail, 7 times the replica's
+* A1's tail rises eightfold while CAL is low and FAST high. The replica's tail follows in the
+* same ratio, so the unit current keeps pace with gm1 and the step in mV holds in both states.
+XMRX rtail ramp_bias VIN VIN sg13_hv_pmos w=14u l=4u ng=14
+XRBC IREF CAL ramp_mid VIN sg13_hv_pmos w=1u l=0.4u ng=1
+XRBF ramp_mid FASTB ramp_bias VIN sg13_hv_pmos w=1u l=0.4u ng=1
+XRUC ramp_bias CALB VIN VIN sg13_hv_pmos w=1u l=0.4u ng=1
+XRUF ramp_bias FAST VIN VIN sg13_hv_pmos w=1u l=0.4u ng=1
 XMRA ra top rtail VIN sg13_hv_pmos w=30u l=2u ng=2
 XMRB unit bottom rtail VIN sg13_hv_pmos w=30u l=2u ng=2
 * long devices in moderate inversion: their mismatch lands in full on the difference

@@ -14,3 +14,25 @@ With an ideal current sink as the load, the stability bench at the slow corner a
 an operating point with VOUT at -6.5 V, and its loop gain never crossed unity. The settled benches now load
 VOUT through a bench current with 0.2 V of compliance, which leaves no such solution; the AC figures are
 unchanged because the load is flat at 1.2 V.
+
+With A2, the RC filter and the shifters taken from their extraction, the stability bench at typ and 0.1 mA
+failed again: dynamic and true gmin stepping, source stepping and the transient fallback all failed, though
+the schematic converged at once. The extracted netlists add only capacitance, so the DC circuit is the same;
+the solution is fragile. Two changes made every settled bench converge:
+
+- `rshunt=1e12` in the sign-off options: 1 TOhm from every node to ground, 1 pA a volt, against the 0.1 uA of
+  the soft start and the 10 nA units of the trim DAC. Source stepping then converges.
+- `optran 1 1 1 1u 1m 0` in the settled benches: where Newton, gmin and source stepping all fail, the
+  operating point comes from 1 ms of transient. The default fallback, 10 us, ended on VOUT at -0.1 V in
+  stability_ramp at 24.5 mA, with the soft start still near 0 V; 1 ms lets it reach its rail. Steps of 5 us
+  stopped with 'timestep too small' at the slow corner at 24.5 and 44.5 mA; steps of 1 us converge there
+  (76.0 degrees at 24.5 mA), at about 5 minutes a run where the fallback is needed.
+
+The regulation bench reads its DC operating points in a second ngspice run of the same netlist (see the
+regulation_dc.py docstring). Jumping the load from 0.1 to 20 mA in one DC step ended on a false solution at
+0.67 V, so the load is ramped in 20 steps between readings. In one mismatch sample (fast corner, sample 4,
+125 C) the sweep still falls onto a false solution near 0.45 V at 0.1 mA, from a node set at the settled
+levels, with the load taken to 20 mA and back first, and even at a point where nothing changes from its
+neighbour; at 20 mA the same sample reads 1.199 V. In the sign-off run six of the eighteen mismatch runs end
+that way or stop with too many alternations between the analog and the event-driven solution, so the
+accuracy row stays pending.

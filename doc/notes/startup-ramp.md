@@ -22,7 +22,41 @@ What each round found:
 3. With 1 uA of tail, A1's first stage cannot move C1 as fast as the ramp asks, so VOUT lags the soft start
    and overshoots by about the lag when the reference stops.
 
-The changes of round 2 are kept (wadlo_rcfilt, wadlo_softstart). The changes of rounds 1 and 3 to wadlo_a1 made
-the operating points of the settled benches and of the comparator bench fail to converge at the typical corner
-(see the note on operating points), so A1 stays at its first cut until that is solved, and the start-up, restart
-and regulation rows stay on the pending list with the figures of the sign-off run.
+The changes of round 2 are kept (wadlo_rcfilt, wadlo_softstart). Rounds 1 and 3 made the operating points of
+the settled benches fail to converge (see the note on operating points); that is now solved, and round 4 took
+their ideas up again.
+
+## Round 4: a linear ramp
+
+| Change | Why |
+|---|---|
+| current limit in wadlo_pass | bounds every pulse and a shorted output |
+| A1's tail eight times larger while CAL is low and FAST high, the DAC replica's tail in the same ratio | A1 tracks the ramp and sheds the charging current at arrival |
+| no slew boost; R_z in series with C1 in every state | no full-scale swing of the drive node, nothing switched at the FAST edge |
+| SS device parted from the tail by a switch, its gate left on SS | the release moves no gate charge onto the ramp capacitor |
+| C1 100 pF through a degenerated output device | see the note on C1 at 100 pF |
+
+What it gives at typ (startup deck, 38 kOhm under the output device, A2, the RC filter and the shifters
+extracted; the same deck read by startup_post.py's new figures):
+
+| Figure | 0.1 mA | 20 mA |
+|---|---|---|
+| peak input current | 66.6 mA | 66.8 mA |
+| ramp_slope_error (staircase above 1, straight ramp 0) | 0.38 | 0.31 |
+| kick on FB when CAL falls | 221 mV | 221 mV |
+| VOUT when FAST falls | 1.2237 V | 1.1767 V |
+
+The staircase is gone: VOUT rises smoothly and the input current stays near 66 mA, set by A1 and the pass
+device, not by the limit. Three faults remain, each seen in a scratch copy of the deck that saved GATE, SS,
+FB, A1's drive and hold nodes and both amplifiers' output currents:
+
+1. When CAL falls, A1's non-inverting gate, held at VREF through CAL, is switched onto FB and shares its
+   charge with it: FB jumps to about 0.2 V and decays through the divider in about 0.1 us. The loop hardly
+   notices (VOUT is still at 0 V), but the kick row fails.
+2. At 0.1 mA VOUT overshoots the arrival by about 24 mV. Above 1.2 V the light-load loop (about 4 kHz of
+   crossover) removes it at about 0.2 mV/us, so VOUT is still 1.224 V when FAST falls.
+3. At 20 mA the bleed's gate feed-forward, sized for the step from 4.6 to 0.1 mA, lifts GATE by 0.17 V when
+   BLEED falls; VOUT drops by about 35 mV to 1.175 V and A1 has not recovered it when FAST falls.
+
+Faults 2 and 3 keep startup_time and restart_time pending, and fault 1 the release rows. The accuracy rows no
+longer depend on them: the regulation bench reads the output at DC (design review, R24).
