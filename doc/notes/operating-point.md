@@ -26,7 +26,10 @@ the solution is fragile. Two changes made every settled bench converge:
   operating point comes from 1 ms of transient. The default fallback, 10 us, ended on VOUT at -0.1 V in
   stability_ramp at 24.5 mA, with the soft start still near 0 V; 1 ms lets it reach its rail. Steps of 5 us
   stopped with 'timestep too small' at the slow corner at 24.5 and 44.5 mA; steps of 1 us converge there
-  (76.0 degrees at 24.5 mA), at about 5 minutes a run where the fallback is needed.
+  (76.0 degrees at 24.5 mA), at about 5 minutes a run where the fallback is needed. At the fast corner
+  the same 1 us steps stopped at 24.5 mA in stability_ramp, where 5 us steps converge; that bench takes
+  its step by its supply, 1 us at 2.0 V and 5 us above 3 V. Other rshunt values (1e10 to 3e11) and more
+  gmin or source steps each mended one of these points and broke another.
 
 The regulation bench reads its DC operating points in a second ngspice run of the same netlist (see the
 regulation_dc.py docstring). Jumping the load from 0.1 to 20 mA in one DC step ended on a false solution at
