@@ -109,10 +109,11 @@ def width(units):
 
 class UnitRow(Row):
     """A row of units whose tracks are their terminals' nets in order of appearance, with a tap
-    rail of one net on the given sides."""
+    rail of one net on the given sides. lead gives a side's first tracks, nearest the devices,
+    where "" leaves a place empty."""
 
-    def __init__(self, name, units, rail=None, sides=("above", "below")):
-        nets = {"above": [], "below": []}
+    def __init__(self, name, units, rail=None, sides=("above", "below"), lead=None):
+        nets = {side: list((lead or {}).get(side, [])) for side in ("above", "below")}
         for unit in units:
             if unit[0] == "mos":
                 terminals = [("below", unit[5]), ("above", unit[6]), ("above", unit[7])]
@@ -138,19 +139,32 @@ class UnitRow(Row):
                 self.gap(RESISTOR_GAP)
 
 
-# rows from the bottom: NMOS, the input pair in two mirrored rows, the other PMOS. The PMOS rows
-# share one well, and each has a tap rail above it only: two rails side by side would break the
-# buried layer's spacing (NBL.b).
+# rows from the bottom: NMOS, the comparator's PMOS, the input pair in two mirrored rows, the
+# other PMOS. The PMOS rows share one well, and each has a tap rail above it only: two rails side
+# by side would break the buried layer's spacing (NBL.b).
+# TN, the bare node the comparator integrates on in CAL, and the decide node carry a few fF of
+# device charge each, so their wiring is kept short: every device on them sits at the channel end
+# of the NMOS row or in the comparator row just above it, their tracks are the nearest with an
+# empty place beside them, and the reset gates CRST and CRSTB take the outermost tracks, with the
+# quiet tracks of the other nets between them and TN or decide.
 pair_lower, pair_upper = common_centroid(["XM1", "XM2", "XMS"])
 ramp_tail = mos("XMTX", parts=2)
 trip_feed = mos("XTF", parts=2)
+NMOS_LEAD = {"above": ["TN", "", "decide", "", "decide_b", ""], "below": ["TN", "", "decide", "", "decide_b", ""]}
+nmos = UnitRow("nmos", cells("XMNB", "XM6R", "XM6", "XSPN", "XSH", "XPRN") + interdigitated("XM3", "XM4")
+               + cells("XS1N", "XCRN", "XM7", "XM7D", "XCIN", "XCON"), "VSS", lead=NMOS_LEAD)
+nmos.nets["below"].remove("CRST")
+nmos.nets["below"] += ["", "CRST"]
+comparator = UnitRow("comparator", cells("XM7F", "XM7S", "XCIP", "XCOP", "XCRP", "XS1P"), "VIN", lead=NMOS_LEAD)
+comparator.nets["below"].remove("CRSTB")
+comparator.nets["below"] += ["", "CRSTB"]
 rows = [
-    UnitRow("nmos", cells("XMNB", "XM6R", "XM6", "XSPN", "XSH", "XCON", "XPRN", "XCIN", "XM7D", "XCRN",
-                          "XS1N", "XM7") + interdigitated("XM3", "XM4"), "VSS"),
-    UnitRow("pair lower", pair_lower, "VIN"),
-    UnitRow("pair upper", pair_upper, "VIN", ["above"]),
-    UnitRow("switches", cells("XMT", "XMPB", "XMNF", "XMHF", "XM7F", "XSSW", "XMHS", "XRBC", "XRBF",
-                              "XRUC", "XRUF", "XTS", "XPRP", "XCOP", "XCIP", "XM7S", "XCRP", "XS1P"),
+    nmos,
+    comparator,
+    UnitRow("pair lower", pair_lower, "VIN", ["above"], lead={"above": ["TN", ""]}),
+    UnitRow("pair upper", pair_upper, "VIN", ["above"], lead={"above": ["TN", ""]}),
+    UnitRow("switches", cells("XMT", "XMPB", "XMNF", "XMHF", "XSSW", "XMHS", "XRBC", "XRBF",
+                              "XRUC", "XRUF", "XTS", "XPRP"),
             "VIN", ["above"]),
     UnitRow("ramp tail left", ramp_tail[:1], "VIN", ["above"]),
     UnitRow("ramp tail right", ramp_tail[1:], "VIN", ["above"]),
