@@ -13,19 +13,28 @@ ARRAY = ["ABADUCABA", "BACAEAUAB", "BAUAUACAB", "ABACUDABA"]
 # the bit switches at the rows' right ends, TP side then TN side
 SWITCHES = [[0, 1], [2], [3], [4]]
 
+# A switch that is on joins its bit's source node to TP or TN, so all the wiring of that node
+# loads A1's first stage, and TN is the bare node the comparator integrates on in CAL. The source
+# nodes' tracks therefore stand one empty place apart, and their columns stand in the gap between
+# the array and the switches, so that no track runs on beyond the switches. The unit gate's column
+# stands left of the array, away from the bit lines: a code change then kicks the unit gate less.
+SOURCES = [f"s{bit}" for bit in range(5)]
+SOURCE_PITCH = 2 * TRACK_PITCH
 unit_dummy = ("nmosHV", 1.0, 8.0, 1, "VSS", "VSS", "VSS")
 rows = []
 floor = -1.0
 for index, (pattern, bits) in enumerate(zip(ARRAY, SWITCHES)):
-    drains = sorted({UNIT_DRAIN[k] for k in pattern}) + [f"s{b}" for b in bits if f"s{b}" not in pattern]
+    drains = sorted({UNIT_DRAIN[k] for k in pattern} | {f"s{b}" for b in bits})
+    spaced = [place for net in drains for place in (net, "")]
     gates = [f"D{b}{suffix}" for b in bits for suffix in ("", "B")]
-    row = Row(block, f"units{index}", ["VSS"] + sorted(set(drains) | {f"s{b}" for b in bits}) + ["TP", "TN"],
-              ["unit"] + gates + ["VSS"], {"below": "VSS"})
+    row = Row(block, f"units{index}", ["VSS"] + spaced + ["TP", "", "TN"],
+              ["unit", ""] + gates + ["VSS"], {"below": "VSS"})
     row.stack(floor)
     devices = [unit_dummy] + [("nmosHV", 1.0, 8.0, 1, "unit", "VSS", UNIT_DRAIN[k]) for k in pattern]
     devices += [unit_dummy]
     row.place(devices)
-    row.gap(1.0)
+    source_gap = row.x
+    row.gap(1.0 + len(SOURCES) * SOURCE_PITCH)
     for bit in bits:
         row.place([("nmosHV", 1.0, 0.45, 1, f"D{bit}", f"s{bit}", "TP"),
                     ("nmosHV", 1.0, 0.45, 1, f"D{bit}B", f"s{bit}", "TN")])
@@ -81,9 +90,11 @@ PORTS = ["VIN", "VSS", "IREF", "D0", "D1", "D2", "D3", "D4", "D0B", "D1B", "D2B"
          "TP", "TN", "CAL", "CALB", "FAST", "FASTB"]
 names = [net for _, _, net in block.tracks]
 INNER = [net for net in dict.fromkeys(names) if net not in PORTS and names.count(net) > 1]
-CHANNEL = [net for net in PORTS + INNER if net not in ("TP", "TN")]
+CHANNEL = [net for net in PORTS + INNER if net not in ["TP", "TN", "unit"] + SOURCES]
 channel = right_edge + 1.0
 columns = {net: channel + 0.5 + index * TRACK_PITCH for index, net in enumerate(CHANNEL)}
+columns.update({net: source_gap + 0.5 + SOURCE_PITCH * index for index, net in enumerate(SOURCES)})
+columns["unit"] = left_edge + 0.5
 
 # TP and TN are A1's first-stage nodes, so their columns stand beside the switches, apart from
 # each other, to keep their wiring short.
