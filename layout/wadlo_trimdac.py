@@ -15,7 +15,7 @@ SWITCHES = [[0, 1], [2], [3], [4]]
 
 # A switch that is on joins its bit's source node to TP or TN, so all the wiring of that node
 # loads A1's first stage, and TN is the bare node the comparator integrates on in CAL. The source
-# nodes' tracks therefore stand one empty place apart, and their columns stand in the gap between
+# nodes' tracks therefore stand two empty places apart, and their columns stand in the gap between
 # the array and the switches, so that no track runs on beyond the switches. The unit gate's column
 # stands left of the array, away from the bit lines: a code change then kicks the unit gate less.
 SOURCES = [f"s{bit}" for bit in range(5)]
@@ -25,7 +25,7 @@ rows = []
 floor = -1.0
 for index, (pattern, bits) in enumerate(zip(ARRAY, SWITCHES)):
     drains = sorted({UNIT_DRAIN[k] for k in pattern} | {f"s{b}" for b in bits})
-    spaced = [place for net in drains for place in (net, "")]
+    spaced = [place for net in drains for place in (net, "", "")]
     gates = [f"D{b}{suffix}" for b in bits for suffix in ("", "B")]
     row = Row(block, f"units{index}", ["VSS"] + spaced + ["TP", "", "TN"],
               ["unit", ""] + gates + ["VSS"], {"below": "VSS"})
