@@ -36,3 +36,11 @@ From a sign-off run of A1's own configuration with 38 kOhm under the output devi
 With 19 kOhm the same run gives 46.6 dB (fast) to 57.6 dB over the three corners.
 
 The block is 129,930 um2, most of it C1, with 1.73 pF of extracted wiring capacitance.
+
+## Comparator row
+
+The comparator's PMOS devices and TN's PMOS switches now stand in a row of their own just above the NMOS row,
+and the NMOS devices on TN and decide sit at the channel end of the NMOS row. In these two rows TN, decide
+and decide_b take the nearest tracks with empty places beside them, and CRST and CRSTB the outermost. The
+extraction gives TN 34 fF, decide 15 fF, and CRST 0.05 fF to TN. The figures and the reason are in the note
+on the comparator on the extracted A1 and trim DAC. The block is 132,078 um2.

@@ -46,3 +46,11 @@ Inside A1's harness, `signoff sim signoff/wadlo.toml trim_step` gives the step a
 | DAC schematic, drift | 2.93 % | 3.11 % | 3.04 % |
 | DAC extracted, step min and max | 1.455 and 1.519 mV | 1.583 and 1.657 mV | 1.318 and 1.378 mV |
 | DAC extracted, drift | 2.99 % | 3.17 % | 3.11 % |
+
+## Source nodes
+
+A switch that is on ties its bit's source node to TP or TN, so the source nodes' wiring loads A1's first
+stage. Their columns now stand between the array and the switches, and their tracks stand two empty places
+apart, so s3 and s4 carry 42 and 49 fF (from 162 and 160 fF). The unit gate's column stands left of the
+array, which takes the bit lines' coupling to the unit gate from 6 fF each to below 0.01 fF. TN carries
+15 fF and TP 15 fF. The block is 21,753 um2; see the note on the comparator on the extracted A1 and trim DAC.
