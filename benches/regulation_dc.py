@@ -1,15 +1,19 @@
 """Output error at DC with the trim code that the regulation deck's calibration found.
 
-The deck runs from enable to DONE and prints trim_code, supply_v and rail_v. This script runs the same
-netlist (run.sp, same seed, so the same mismatch sample) again in ngspice, once for each temperature,
-with a control section of its own: the hand-over resistors give every control line to its bench
-source, the supplies are held at their settled levels, and one DC sweep of a selector reads VOUT for
-the code found and for TRIM at 10000, each at 0.1 and 20 mA. The sweep starts at 0.1 mA from a node set
-near the settled state, goes to 20 mA and back before the first reading, and ramps the load between
-readings in 20 steps, so that each operating point starts from its neighbour. A jump from 0.1 to 20 mA
-ended on a false solution at 0.67 V, and in one mismatch sample the first point, at either load, on one
-near 0.44 V, which the way through full load leaves. One analysis a run, because d_cosim's Icarus runs
-only once in a process.
+The deck runs from enable to DONE and prints trim_code, supply_v, rail_v and the loop's last node
+voltages. This script runs the same netlist (run.sp, same seed, so the same mismatch sample) again in
+ngspice, once for each temperature, with a control section of its own: the hand-over resistors give
+every control line to its bench source, the supplies are held at their settled levels, and two DC sweeps
+of a load selector, one with the code found and one with TRIM at 10000, read VOUT at 20 mA and back at
+0.1 mA. Each sweep starts at 0.1 mA from a node set of the transient's last state and ramps the load in
+20 steps, so that each operating point starts from its neighbour. A jump from 0.1 to 20 mA ended on a
+false solution at 0.67 V, and with a node set of VOUT, FB, VFILT and SS alone some mismatch samples
+stopped on one near 0.44 V at every load. A change of code inside one sweep stopped it with 'timestep
+too small' in one sample. The logic's bridges and state machine are taken out and its output cells'
+inputs held low, because with them in some samples stopped on 'too many analog/event-driven solution
+alternations'; the cells stay, so the devices are the same. The first operating point's transient
+fallback tries three steps in turn. A temperature other than the run's gives only the records cold_mv
+and hot_mv; where it has no reading, the log says so and the record is left out.
 
 | figure | TRIM | temperature |
 |---|---|---|
@@ -30,9 +34,17 @@ TARGET_V = 1.2
 MID_SCALE = 16
 LINES = ("hena", "hcal", "hfast", "hbleed", "hcrst", "ht0", "ht1", "ht2", "ht3", "ht4")
 NUMBER = r"([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)"
-# selector at 1, 2, 3 and 4: the code found at 20 and 0.1 mA, then TRIM 10000 at 0.1 and 20 mA
+# the readings, in the order their select lines are printed
 SELECTIONS = (("code", "heavy"), ("code", "light"), ("mid", "light"), ("mid", "heavy"))
 STEPS = 20
+# transient fallback steps of the first operating point, tried in turn: in one mismatch sample 5 us
+# stopped with 'timestep too small'
+FALLBACK_STEPS = ("5u", "2u", "1u")
+# the output cells' inputs, behind the logic's output bridge
+BRIDGED = ("EN_A", "CAL", "FAST", "BLEED", "CRST", "TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0", "DONE")
+# nodes whose last transient level the regulation deck prints
+STATE_NODES = ("vout", "ga", "xdut.fb", "xdut.ss", "xdut.vfilt", "xdut.tn", "xdut.tp", "xdut.xa1.drive",
+               "xdut.xa1.hold", "xdut.xa1.tail")
 SUPPLIES = {"VIN": "vin 0 {supply}", "VAON": "aon 0 {rail}", "VREFS": "vref_source 0 0.6", "IBS": "0 ibias 1u"}
 
 
@@ -51,8 +63,10 @@ def bit_levels(code, rail):
     return [rail * ((int(code) >> bit) & 1) for bit in range(5)]
 
 
-def dc_deck(run_deck, code, supply, rail, temp):
-    """run.sp at one temperature, its trim and load sources driven by the selector, and a DC sweep."""
+def dc_deck(run_deck, code, supply, rail, temp, state, step="5u"):
+    """run.sp at one temperature, its trim and load sources driven by the selector, and a DC sweep.
+
+    state holds the transient's last node voltages, the DC run's node set."""
     deck = run_deck
     start = deck.find(".control")
     if start < 0 or deck.find(".endc", start) < 0:
@@ -63,31 +77,54 @@ def dc_deck(run_deck, code, supply, rail, temp):
         raise ValueError("the deck has no single .temp line")
     found, mid = bit_levels(code, rail), bit_levels(MID_SCALE, rail)
     for bit in range(5):
-        deck, count = re.subn(
-            rf"^VBT{bit} b_t{bit} 0 0$",
-            f"BBT{bit} b_t{bit} 0 v = v(select) < 2.5 ? {found[bit]} : {mid[bit]}",
-            deck, flags=re.MULTILINE)
+        deck, count = re.subn(rf"^VBT{bit} b_t{bit} 0 0$", f"VBT{bit} b_t{bit} 0 {found[bit]}", deck, flags=re.MULTILINE)
         if count != 1:
             raise ValueError(f"the deck has no bench source VBT{bit}")
     deck, count = re.subn(r"^VEXTRA profile light_level 0$",
-                          "BEXTRA profile light_level v = 19.9m * (max(0, min(v(select), 2 - v(select))) + max(0, v(select) - 3))",
+                          "BEXTRA profile light_level v = 19.9m * max(0, min(v(select), 2 - v(select)))",
                           deck, flags=re.MULTILINE)
     if count != 1:
         raise ValueError("the deck has no load source VEXTRA")
+    # The logic's bridges and state machine leave, and resistors hold its output cells' inputs low, so
+    # the event-driven side cannot alternate with the analog one. The cells stay, so the devices, and
+    # with them the mismatch sample, are the same.
+    body = re.search(r"^\.subckt cal_logic .*?^\.ends", deck, flags=re.MULTILINE | re.DOTALL)
+    if not body:
+        raise ValueError("the deck has no cal_logic subcircuit")
+    logic, count = re.subn(r"^A(?:IN|CAL|OUT) .*(?:\n\+.*)*\n", "", body.group(0), flags=re.MULTILINE)
+    if count != 3:
+        raise ValueError("cal_logic has not the three event-driven instances")
+    holds = "".join(f"RHOLD{index} {node}_B VSS 1k\n" for index, node in enumerate(BRIDGED))
+    logic = logic[:-len(".ends")] + holds + ".ends"
+    deck = deck[:body.start()] + logic + deck[body.end():]
     for name, line in SUPPLIES.items():
         deck, count = re.subn(rf"^{name} .*$", f"{name} " + line.format(supply=supply, rail=rail), deck,
                               flags=re.MULTILINE)
         if count != 1:
             raise ValueError(f"the deck has no single source {name}")
-    lines = ["VSELECT select 0 0", f".nodeset v(vout)={TARGET_V} v(xdut.fb)=0.6 v(xdut.vfilt)={TARGET_V} v(xdut.ss)={supply}",
-             ".control", "set num_threads=1", "optran 1 1 1 5u 1m 0"]
+    missing = [node for node in STATE_NODES if node not in state]
+    if missing:
+        raise ValueError(f"no end state for {', '.join(missing)}")
+    nodeset = " ".join(f"v({node})={state[node]:.6g}" for node in STATE_NODES)
+    lines = ["VSELECT select 0 0", f".nodeset {nodeset}",
+             ".control", "set num_threads=1", f"optran 1 1 1 {step} 1m 0"]
     lines += [f"alter r.x{line}.rlogic = 1e12" for line in LINES]
     lines += [f"alter r.x{line}.rbench = 1k" for line in LINES]
-    lines += [f"alter vbena dc = {rail}", f"dc vselect 0 {len(SELECTIONS)} {1 / STEPS:g}", "let out_v = v(vout)"]
-    for index in range(len(SELECTIONS)):
-        lines += [f"let step_v = out_v[{(index + 1) * STEPS}]", f"echo \"select{index}_v = $&step_v\""]
+    lines += [f"alter vbena dc = {rail}"]
+    # one sweep for each trim setting, 0.1 mA to 20 mA and back: heavy at its 20th step, light at its 40th
+    for trim, levels in (("code", found), ("mid", mid)):
+        lines += [f"alter vbt{bit} dc = {levels[bit]}" for bit in range(5)]
+        lines += [f"dc vselect 0 2 {1 / STEPS:g}"]
+        for load, point in (("heavy", STEPS), ("light", 2 * STEPS)):
+            index = SELECTIONS.index((trim, load))
+            lines += [f"let step_v = v(vout)[{point}]", f"echo \"select{index}_v = $&step_v\""]
     lines += [".endc", ".end"]
     return deck + "\n".join(lines) + "\n"
+
+
+def end_state(run_log):
+    """The transient's last node voltages from the regulation deck's 'state NODE VALUE' lines."""
+    return {node: float(value) for node, value in re.findall(rf"^state (\S+) {NUMBER}\s*$", run_log, re.MULTILINE)}
 
 
 def readings(dc_log):
@@ -104,16 +141,38 @@ def error_mv(found, trim):
 
 
 def figures(by_temp, run_temp):
-    """The printed figures from the readings at each temperature."""
+    """The printed figures from the readings at each temperature; a record whose temperature has no
+    reading is left out."""
     own = by_temp[run_temp]
-    return {
+    result = {
         "light_mv": (own[("code", "light")] - TARGET_V) * 1e3,
         "heavy_mv": (own[("code", "heavy")] - TARGET_V) * 1e3,
         "error_mv": error_mv(own, "code"),
         "pretrim_mv": error_mv(own, "mid"),
-        "cold_mv": error_mv(by_temp[-40.0], "code"),
-        "hot_mv": error_mv(by_temp[125.0], "code"),
     }
+    for name, temp in (("cold_mv", -40.0), ("hot_mv", 125.0)):
+        if temp in by_temp:
+            result[name] = error_mv(by_temp[temp], "code")
+    return result
+
+
+def dc_reading(folder, run_deck, code, supply, rail, temp, state):
+    """The four readings at one temperature, trying each fallback step until one run reads them."""
+    problem = ""
+    for step in FALLBACK_STEPS:
+        name = f"dc_{temp:g}_{step}"
+        (folder / f"{name}.sp").write_text(dc_deck(run_deck, code, supply, rail, temp, state, step))
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
+                              timeout=1200)
+        (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+        if done.returncode != 0:
+            problem = f"ngspice exited with {done.returncode}; see {folder / name}.log"
+            continue
+        try:
+            return readings(done.stdout + done.stderr)
+        except ValueError as error:
+            problem = f"{error}; see {folder / name}.log"
+    raise RuntimeError(f"no DC reading at {temp:g} C at any fallback step: {problem}")
 
 
 def main():
@@ -122,21 +181,20 @@ def main():
     code = printed(run_log, "trim_code")
     supply = printed(run_log, "supply_v")
     rail = printed(run_log, "rail_v")
+    state = end_state(run_log)
     run_deck = (folder / "run.sp").read_text()
     temp_line = re.search(rf"^\.temp {NUMBER}\s*$", run_deck, re.MULTILINE)
     if not temp_line:
         raise ValueError("run.sp has no .temp line")
     run_temp = float(temp_line.group(1))
-    by_temp = {}
-    for temp in dict.fromkeys([run_temp, -40.0, 125.0]):
-        name = f"dc_{temp:g}"
-        (folder / f"{name}.sp").write_text(dc_deck(run_deck, code, supply, rail, temp))
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
-                              timeout=1200)
-        (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-        if done.returncode != 0:
-            raise RuntimeError(f"ngspice exited with {done.returncode}; see {folder / name}.log")
-        by_temp[temp] = readings(done.stdout + done.stderr)
+    by_temp = {run_temp: dc_reading(folder, run_deck, code, supply, rail, run_temp, state)}
+    # the other temperatures only give the records cold_mv and hot_mv
+    for temp in (-40.0, 125.0):
+        if temp not in by_temp:
+            try:
+                by_temp[temp] = dc_reading(folder, run_deck, code, supply, rail, temp, state)
+            except RuntimeError as error:
+                print(f"record left out: {error}")
     for name, value in figures(by_temp, run_temp).items():
         print(f"{name} = {value:.4f}")
     return 0

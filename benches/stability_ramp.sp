@@ -22,12 +22,13 @@ IPROBE 0 gp dc 0 ac 0
 set num_threads=1
 * Where Newton, gmin and source stepping all fail, the operating point comes from 1 ms of
 * transient, long enough for the soft start to reach its rail. Its step was found by trial: at
-* 2.0 V steps of 5 us stopped with 'timestep too small' at 24.5 and 44.5 mA, and above 3 V steps
-* of 1 us stopped so at 24.5 mA at the fast corner.
+* 2.0 V steps of 5 us stopped with 'timestep too small' at 24.5 and 44.5 mA, steps of 1 us at
+* 44.5 mA in the AC's second operating point, and above 3 V steps of 1 us stopped so at 24.5 mA
+* at the fast corner.
 if supply_level > 3
   optran 1 1 1 5u 1m 0
 else
-  optran 1 1 1 1u 1m 0
+  optran 1 1 1 2u 1m 0
 end
 set filetype=ascii
 op

@@ -215,5 +215,7 @@ row is on the pending list.
      - The bleed's gate feed-forward is sized for 0.1 mA; at 20 mA it lifts GATE by 0.17 V and VOUT
        falls by about 35 mV, which A1 in its ramp state does not remove before FAST falls.
      - serious
-     - Not fixed.
-     - startup at 20 mA (vout_fast_v, ready_us); pending
+     - The feed-forward keeps its size (no size is right at both loads). BLEED falls earlier (114 us) and
+       FAST later (144 us), so A1 in its ramp state has 30 us to recover, and the ramp tail is sixteen
+       times A1's tail, which halves the residue at 0.1 mA. See the note on the soft-start ramp, round 5.
+     - startup and restart at both loads and every corner (ready_us, vout_fast_v); met

@@ -18,10 +18,10 @@ XMVD bottom bottom VSS VSS sg13_hv_nmos w=2u l=4u ng=2
 * corner and temperature, and its output 15 mV x gm1/4 (about 50 nA) follows gm1
 XMRT rtail IREF VIN VIN sg13_hv_pmos w=2u l=4u ng=2
 
-* ramp tail, 7 times the replica's
-* A1's tail rises eightfold while CAL is low and FAST high. The replica's tail follows in the
+* ramp tail, 15 times the replica's
+* A1's tail rises sixteenfold while CAL is low and FAST high. The replica's tail follows in the
 * same ratio, so the unit current keeps pace with gm1 and the step in mV holds in both states.
-XMRX rtail ramp_bias VIN VIN sg13_hv_pmos w=14u l=4u ng=14
+XMRX rtail ramp_bias VIN VIN sg13_hv_pmos w=30u l=4u ng=30
 XRBC IREF CAL ramp_mid VIN sg13_hv_pmos w=1u l=0.4u ng=1
 XRBF ramp_mid FASTB ramp_bias VIN sg13_hv_pmos w=1u l=0.4u ng=1
 XRUC ramp_bias CALB VIN VIN sg13_hv_pmos w=1u l=0.4u ng=1

@@ -148,7 +148,7 @@ class UnitRow(Row):
 # empty place beside them, and the reset gates CRST and CRSTB take the outermost tracks, with the
 # quiet tracks of the other nets between them and TN or decide.
 pair_lower, pair_upper = common_centroid(["XM1", "XM2", "XMS"])
-ramp_tail = mos("XMTX", parts=2)
+ramp_tail = mos("XMTX", parts=4)
 trip_feed = mos("XTF", parts=2)
 NMOS_LEAD = {"above": ["TN", "", "decide", "", "decide_b", ""], "below": ["TN", "", "decide", "", "decide_b", ""]}
 nmos = UnitRow("nmos", cells("XMNB", "XM6R", "XM6", "XSPN", "XSH", "XPRN") + interdigitated("XM3", "XM4")
@@ -166,8 +166,7 @@ rows = [
     UnitRow("switches", cells("XMT", "XMPB", "XMNF", "XMHF", "XSSW", "XMHS", "XRBC", "XRBF",
                               "XRUC", "XRUF", "XTS", "XPRP"),
             "VIN", ["above"]),
-    UnitRow("ramp tail left", ramp_tail[:1], "VIN", ["above"]),
-    UnitRow("ramp tail right", ramp_tail[1:], "VIN", ["above"]),
+    *[UnitRow(f"ramp tail {index + 1}", [part], "VIN", ["above"]) for index, part in enumerate(ramp_tail)],
     UnitRow("trip feed left", trip_feed[:1], "VIN", ["above"]),
     UnitRow("trip feed right", trip_feed[1:], "VIN", ["above"]),
 ]

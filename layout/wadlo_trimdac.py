@@ -76,7 +76,7 @@ bias = Row(block, "bias", ["VIN", "IREF", "top", "rtail"], ["IREF", "ramp_bias",
 bias.stack(floor)
 bias.place([bias_dummy, ("pmosHV", 1.0, 4.0, 2, "IREF", "VIN", "top"),
              ("pmosHV", 1.0, 4.0, 8, "IREF", "VIN", "IREF"), ("pmosHV", 1.0, 4.0, 2, "IREF", "VIN", "rtail"),
-             ("pmosHV", 1.0, 4.0, 14, "ramp_bias", "VIN", "rtail"), bias_dummy])
+             ("pmosHV", 1.0, 4.0, 30, "ramp_bias", "VIN", "rtail"), bias_dummy])
 rows.append(bias)
 
 left_edge, right_edge = 0.0, max(row.x for row in rows) + 0.5

@@ -8,8 +8,8 @@
 module wadlo_cal #(
   parameter int WAIT_CYCLES = 4,   // bias and A1 settling after the synchroniser
   parameter int BIT_CYCLES  = 3,   // code write to decision, two of them in the cmp synchroniser
-  parameter int BLEED_EDGE  = 60,  // rising edge after EN that ends the bleed (120 us)
-  parameter int RUN_EDGE    = 65   // rising edge after EN that ends fast and raises done (130 us)
+  parameter int BLEED_EDGE  = 57,  // rising edge after EN that ends the bleed (114 us)
+  parameter int RUN_EDGE    = 72   // rising edge after EN that ends fast and raises done (144 us)
 ) (
   input  logic       clk,
   input  logic       en,

@@ -16,11 +16,23 @@ VBT2 b_t2 0 0
 VBT3 b_t3 0 0
 VBT4 b_t4 0 0
 VEXTRA profile light_level 0
+.subckt cal_logic VDD_AON VSS CLK_IN EN_IN CMP_LV EN_A CAL FAST BLEED CRST TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 DONE
+XBCLK CLK_CELL CLK_IN VDD_AON VSS sg13g2_buf_1
+AIN [CLK_CELL EN_CELL CMP_CELL] [CLK_D EN_D CMP_D] cal_adc
+ACAL [CLK_D EN_D CMP_D] [EN_A_D CAL_D FAST_D BLEED_D CRST_D TRIM4_D TRIM3_D TRIM2_D TRIM1_D
++ TRIM0_D DONE_D] cal_cosim
+AOUT [EN_A_D CAL_D] [EN_A_B CAL_B] cal_dac
+XBENA EN_A EN_A_B VDD_AON VSS sg13g2_buf_1
+.ends
 .control
 tran 100n 137u 0 100n uic
 .endc
 .end
 """
+
+
+STATE = {node: 0.5 for node in regulation_dc.STATE_NODES}
+STATE["vout"] = 1.2
 
 
 def log(values, extra=""):
@@ -39,21 +51,48 @@ def test_bit_levels_refuse_a_code_outside_five_bits(code):
 
 
 def test_dc_deck_swaps_sources_temperature_and_control():
-    deck = regulation_dc.dc_deck(DECK, 1, 3.3, 1.2, -40.0)
+    deck = regulation_dc.dc_deck(DECK, 1, 3.3, 1.2, -40.0, STATE)
     assert ".temp -40.0" in deck and ".temp 27" not in deck
-    assert "BBT0 b_t0 0 v = v(select) < 2.5 ? 1.2 : 0.0" in deck
-    assert "BBT4 b_t4 0 v = v(select) < 2.5 ? 0.0 : 1.2" in deck
-    assert "VBT" not in deck and "VEXTRA" not in deck
-    assert "tran 100n" not in deck and "dc vselect 0 4 0.05" in deck
+    assert "VBT0 b_t0 0 1.2\n" in deck and "VBT4 b_t4 0 0.0\n" in deck and "VEXTRA" not in deck
+    code_sweep = deck.index("alter vbt0 dc = 1.2")
+    mid_sweep = deck.index("alter vbt4 dc = 1.2")
+    assert code_sweep < mid_sweep and deck.count("dc vselect 0 2 0.05") == 2
+    assert "tran 100n" not in deck
     assert "VIN vin 0 3.3\n" in deck and "IBS 0 ibias 1u\n" in deck and "pwl" not in deck
-    assert "out_v[20]" in deck and "out_v[80]" in deck and "out_v[0]" not in deck
+    # code heavy and light after the first sweep, mid heavy and light after the second
+    first, second = deck[code_sweep:mid_sweep], deck[mid_sweep:]
+    assert first.index("v(vout)[20]") < first.index('"select0_v') < first.index("v(vout)[40]") < first.index('"select1_v')
+    assert second.index("v(vout)[20]") < second.index('"select3_v') < second.index("v(vout)[40]") < second.index('"select2_v')
+    assert "AIN " not in deck and "ACAL " not in deck and "AOUT " not in deck and "TRIM0_D DONE_D" not in deck
+    assert "XBCLK CLK_CELL" in deck and "XBENA EN_A EN_A_B" in deck and "RHOLD0 EN_A_B VSS 1k" in deck
+    assert ".nodeset v(vout)=1.2 v(ga)=0.5" in deck and "v(xdut.xa1.tail)=0.5" in deck
+    assert "optran 1 1 1 5u 1m 0" in deck
+    assert "optran 1 1 1 2u 1m 0" in regulation_dc.dc_deck(DECK, 1, 3.3, 1.2, -40.0, STATE, "2u")
+
+
+def test_end_state_reads_every_state_line():
+    state = regulation_dc.end_state("state vout 1.2013\nstate xdut.fb 6.0e-01\nstate_x = 3\n")
+    assert state == {"vout": 1.2013, "xdut.fb": 0.6}
+
+
+def test_dc_deck_fails_without_the_end_state():
+    partial = dict(STATE)
+    del partial["xdut.tn"]
+    with pytest.raises(ValueError):
+        regulation_dc.dc_deck(DECK, 1, 3.3, 1.2, 27.0, partial)
+
+
+def test_dc_deck_fails_without_the_three_logic_instances():
+    with pytest.raises(ValueError):
+        regulation_dc.dc_deck(DECK.replace("AOUT [EN_A_D CAL_D] [EN_A_B CAL_B] cal_dac\n", ""), 1, 3.3, 1.2, 27.0, STATE)
 
 
 @pytest.mark.parametrize("drop", ["VBT3 b_t3 0 0\n", "VEXTRA profile light_level 0\n", ".temp 27\n", ".control\n",
-                                  "VAON aon 0 pwl(0 0 3u {vdd_aon})\n"])
+                                  "VAON aon 0 pwl(0 0 3u {vdd_aon})\n",
+                                  ".subckt cal_logic"])
 def test_dc_deck_fails_on_a_missing_line(drop):
     with pytest.raises(ValueError):
-        regulation_dc.dc_deck(DECK.replace(drop, ""), 1, 3.3, 1.2, 27.0)
+        regulation_dc.dc_deck(DECK.replace(drop, ""), 1, 3.3, 1.2, 27.0, STATE)
 
 
 def test_readings_and_figures_pick_the_worse_load_in_both_orders():
@@ -66,6 +105,15 @@ def test_readings_and_figures_pick_the_worse_load_in_both_orders():
     assert result["pretrim_mv"] == pytest.approx(20.0)
     assert result["cold_mv"] == pytest.approx(5.0)
     assert result["hot_mv"] == pytest.approx(5.0)
+
+
+def test_figures_leave_out_a_record_without_its_reading():
+    own = regulation_dc.readings(log([1.197, 1.205, 1.210, 1.180]))
+    hot = regulation_dc.readings(log([1.2, 1.209, 1.2, 1.2]))
+    result = regulation_dc.figures({27.0: own, 125.0: hot}, 27.0)
+    assert "cold_mv" not in result and result["hot_mv"] == pytest.approx(9.0)
+    with pytest.raises(KeyError):
+        regulation_dc.figures({-40.0: own, 125.0: own}, 27.0)
 
 
 def test_halved_error_reads_half():

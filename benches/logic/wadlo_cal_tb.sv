@@ -5,7 +5,7 @@ module wadlo_cal_tb;
   localparam real PERIOD_NS  = 2000.0;
   localparam real DECIDE_NS  = 900.0;   // A1's decision time after crst falls
   localparam real TOLERANCE  = 1.0;
-  localparam int  EDGES      = 70;
+  localparam int  EDGES      = 100;   // recorded rising edges, past the run edge
 
   logic       clk = 1'b0;
   logic       en  = 1'b0;
@@ -109,7 +109,7 @@ module wadlo_cal_tb;
 
     offset = planted;
     start(phase_ns);
-    #(140_000.0 - phase_ns);
+    #(2_000.0 * (dut.RUN_EDGE + 5) - phase_ns);
 
     answer   = 15.5 - offset;
     expected = answer < 0.0 ? 0.0 : (answer > 31.0 ? 31.0 : answer);
@@ -119,9 +119,9 @@ module wadlo_cal_tb;
     expect_time("en_a rise", en_a_rise, 2);
     expect_time("cal fall", cal_fall, 21);
     expect_time("bleed rise", bleed_rise, 21);
-    expect_time("bleed fall", bleed_fall, 60);
-    expect_time("fast fall", fast_fall, 65);
-    expect_time("done rise", done_rise, 65);
+    expect_time("bleed fall", bleed_fall, dut.BLEED_EDGE);
+    expect_time("fast fall", fast_fall, dut.RUN_EDGE);
+    expect_time("done rise", done_rise, dut.RUN_EDGE);
 
     if (crst_rise.size() != 5 || crst_fall.size() != 5)
       fail($sformatf("%0d crst pulses", crst_rise.size()));

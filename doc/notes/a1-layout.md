@@ -43,4 +43,5 @@ The comparator's PMOS devices and TN's PMOS switches now stand in a row of their
 and the NMOS devices on TN and decide sit at the channel end of the NMOS row. In these two rows TN, decide
 and decide_b take the nearest tracks with empty places beside them, and CRST and CRSTB the outermost. The
 extraction gives TN 34 fF, decide 15 fF, and CRST 0.05 fF to TN. The figures and the reason are in the note
-on the comparator on the extracted A1 and trim DAC. The block is 132,078 um2.
+on the comparator on the extracted A1 and trim DAC. With the ramp tail at sixteen times A1's tail, drawn in four
+rows of 30 fingers, the block is 135,036 um2.

@@ -60,3 +60,40 @@ FB, A1's drive and hold nodes and both amplifiers' output currents:
 
 Faults 2 and 3 keep startup_time and restart_time pending, and fault 1 the release rows. The accuracy rows no
 longer depend on them: the regulation bench reads the output at DC (design review, R24).
+
+## Round 5: the residue after the arrival, and the bleed edge at 20 mA
+
+Round 4 met startup_time at one point in six. A scratch copy of the startup deck (typ, GATE, SS, FB, TN,
+A1's drive and hold nodes saved) showed two faults, both set by how slowly A1 removes a residue in the ramp:
+
+1. At 0.1 mA VOUT arrives 14 mV high (1.2146 V) and stays there. It is not an offset: with FAST and BLEED
+   held high for 300 us the same deck settles to 1.202 V, and stability_ramp's operating point at 4.6 mA
+   reads 1.2016 V. The arrival asks A1 to shed about 6 uA of sink, and the residue decays with R_z C1 at an
+   amplitude set by gm1 R_z gm6. When FAST falls the long filter holds VOUT where it is, and the run-mode
+   loop then moves it by about 1 mV in 70 us.
+2. At 20 mA the bleed's gate feed-forward (4.5 uA, right for 0.1 mA) lifts GATE by 0.15 V, where about
+   0.3 uA would do, and VOUT falls 20 mV to 1.185 V. A1 had recovered only 3 mV of it when FAST fell.
+
+The feed-forward cannot be right at both loads without knowing the load, and any size of bleed needs 3 to
+4.5 uA of it at 0.1 mA (its gate step grows with the log of the bleed). Without the bleed and its feed-forward
+20 mA is clean, but 0.1 mA overshoots to 1.226 V and only the load drains it. So the fix gives A1 more
+gain and more time instead:
+
+| Change | 0.1 mA at 146 us | 20 mA at 146 us |
+|---|---|---|
+| round 4 (tail x8, BLEED at 120 us, FAST at 130 us) | 1.215 V | 1.186 V |
+| BLEED at 114 us, FAST and DONE at 144 us | 1.214 V | 1.197 V |
+| the same, tail x16 | 1.207 V | 1.199 V |
+| the same, bleed 9 mA with 6.5 uA feed-forward | 1.211 V | 1.196 V |
+| tail x16 and bleed 9 mA | 1.205 V | 1.198 V |
+
+(scratch startup deck, typ, 3.3 V, 27 C; A2, the filter and the shifters extracted, the rest schematic.)
+The ramp tail is now sixteen times A1's tail, the DAC replica's in the same ratio, BLEED falls at edge 57
+(114 us) and FAST with DONE at edge 72 (144 us). The bleed keeps its size. `signoff sim signoff/wadlo.toml
+startup` and `restart` at typ, slow and fast then give ready_us 143.7 us at all 6 start-up and all 18 restart
+points, peak input current 99 to 120 mA, and VOUT 1.198 to 1.212 V when FAST falls. stability_ramp keeps
+48.7 degrees at slow and 44.5 mA (its lowest), 59.8 at typ.
+
+What round 5 costs: at release A1's drive node jumps to about 1.25 V, GATE dips to 0.55 V, and VOUT jumps to
+about 0.45 V within 3 us (slow corner, 0.1 mA). ramp_slope_error, which reads that jump, rose to
+2.1 to 2.5 at slow (from 1.18) and 1.6 to 2.0 at typ. The release kick on FB (R32) is unchanged.

@@ -53,4 +53,5 @@ A switch that is on ties its bit's source node to TP or TN, so the source nodes'
 stage. Their columns now stand between the array and the switches, and their tracks stand two empty places
 apart, so s3 and s4 carry 42 and 49 fF (from 162 and 160 fF). The unit gate's column stands left of the
 array, which takes the bit lines' coupling to the unit gate from 6 fF each to below 0.01 fF. TN carries
-15 fF and TP 15 fF. The block is 21,753 um2; see the note on the comparator on the extracted A1 and trim DAC.
+15 fF and TP 15 fF. The block was 21,753 um2; with the ramp tail at 30 fingers in the bias row it is 29,429 um2.
+See the note on the comparator on the extracted A1 and trim DAC.
