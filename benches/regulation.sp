@@ -43,11 +43,10 @@ BLOAD vout 0 i = v(profile) * min(1, max(v(vout), 0) / 0.2)
 
 .control
 set num_threads=1
-save v(done) v(l_t0) v(l_t1) v(l_t2) v(l_t3) v(l_t4) v(aon) v(vin)
-* the loop's state at the end, a node set for regulation_dc.py's DC readings
-save v(vout) v(ga) v(xdut.fb) v(xdut.ss) v(xdut.vfilt) v(xdut.tn) v(xdut.tp) v(xdut.xa1.drive)
-+ v(xdut.xa1.hold) v(xdut.xa1.tail)
-tran 100n 151u 0 100n uic
+* every node from 147 us on, so that regulation_dc.py's DC readings start from a node set of the
+* whole circuit's last state; DONE rises at 148 us
+save all
+tran 100n 151u 147u 100n uic
 meas tran done_at when v(done)=0.6 rise=1
 let supply_v = v(vin)[length(v(vin)) - 1]
 let rail_v = v(aon)[length(v(aon)) - 1]
@@ -65,9 +64,8 @@ echo "done_us = $&done_us"
 echo "trim_code = $&code"
 echo "supply_v = $&supply_v"
 echo "rail_v = $&rail_v"
-foreach node vout ga xdut.fb xdut.ss xdut.vfilt xdut.tn xdut.tp xdut.xa1.drive xdut.xa1.hold xdut.xa1.tail
-  let level = v($node)[length(v($node)) - 1]
-  echo "state $node $&level"
-end
+linearize
+set filetype=ascii
+write state.raw
 .endc
 .end

@@ -1,14 +1,15 @@
 """Output error at DC with the trim code that the regulation deck's calibration found.
 
-The deck runs from enable to DONE and prints trim_code, supply_v, rail_v and the loop's last node
-voltages. This script runs the same netlist (run.sp, same seed, so the same mismatch sample) again in
+The deck runs from enable to DONE, prints trim_code, supply_v and rail_v, and writes every node from
+147 us on to state.raw. This script runs the same netlist (run.sp, same seed, so the same mismatch sample) again in
 ngspice, once for each temperature, with a control section of its own: the hand-over resistors give
 every control line to its bench source, the supplies are held at their settled levels, and two DC sweeps
 of a load selector, one with the code found and one with TRIM at 10000, read VOUT at 20 mA and back at
-0.1 mA. Each sweep starts at 0.1 mA from a node set of the transient's last state and ramps the load in
-20 steps, so that each operating point starts from its neighbour. A jump from 0.1 to 20 mA ended on a
-false solution at 0.67 V, and with a node set of VOUT, FB, VFILT and SS alone some mismatch samples
-stopped on one near 0.44 V at every load. A change of code inside one sweep stopped it with 'timestep
+0.1 mA. Each sweep starts at 0.1 mA from a node set of every node's last transient level and ramps the load
+in 20 steps, so that each operating point starts from its neighbour. A jump from 0.1 to 20 mA ended on a
+false solution at 0.67 V; with a node set of VOUT, FB, VFILT and SS alone some mismatch samples stopped
+on one near 0.44 V at every load, and with ten of the loop's nodes two in six samples found no operating
+point at all. A change of code inside one sweep stopped it with 'timestep
 too small' in one sample. The logic's bridges and state machine are taken out and its output cells'
 inputs held low, because with them in some samples stopped on 'too many analog/event-driven solution
 alternations'; the cells stay, so the devices are the same. The first operating point's transient
@@ -30,6 +31,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+from rawfile import read_raw  # noqa: E402
+
 TARGET_V = 1.2
 MID_SCALE = 16
 LINES = ("hena", "hcal", "hfast", "hbleed", "hcrst", "ht0", "ht1", "ht2", "ht3", "ht4")
@@ -42,7 +46,7 @@ STEPS = 20
 FALLBACK_STEPS = ("5u", "2u", "1u")
 # the output cells' inputs, behind the logic's output bridge
 BRIDGED = ("EN_A", "CAL", "FAST", "BLEED", "CRST", "TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0", "DONE")
-# nodes whose last transient level the regulation deck prints
+# the loop's nodes, which the node set must hold
 STATE_NODES = ("vout", "ga", "xdut.fb", "xdut.ss", "xdut.vfilt", "xdut.tn", "xdut.tp", "xdut.xa1.drive",
                "xdut.xa1.hold", "xdut.xa1.tail")
 SUPPLIES = {"VIN": "vin 0 {supply}", "VAON": "aon 0 {rail}", "VREFS": "vref_source 0 0.6", "IBS": "0 ibias 1u"}
@@ -105,9 +109,10 @@ def dc_deck(run_deck, code, supply, rail, temp, state, step="5u"):
     missing = [node for node in STATE_NODES if node not in state]
     if missing:
         raise ValueError(f"no end state for {', '.join(missing)}")
-    nodeset = " ".join(f"v({node})={state[node]:.6g}" for node in STATE_NODES)
-    lines = ["VSELECT select 0 0", f".nodeset {nodeset}",
-             ".control", "set num_threads=1", f"optran 1 1 1 {step} 1m 0"]
+    settings = [f"v({node})={value:.6g}" for node, value in sorted(state.items())]
+    lines = ["VSELECT select 0 0"]
+    lines += [".nodeset " + " ".join(settings[start:start + 8]) for start in range(0, len(settings), 8)]
+    lines += [".control", "set num_threads=1", f"optran 1 1 1 {step} 1m 0"]
     lines += [f"alter r.x{line}.rlogic = 1e12" for line in LINES]
     lines += [f"alter r.x{line}.rbench = 1k" for line in LINES]
     lines += [f"alter vbena dc = {rail}"]
@@ -122,9 +127,18 @@ def dc_deck(run_deck, code, supply, rail, temp, state, step="5u"):
     return deck + "\n".join(lines) + "\n"
 
 
-def end_state(run_log):
-    """The transient's last node voltages from the regulation deck's 'state NODE VALUE' lines."""
-    return {node: float(value) for node, value in re.findall(rf"^state (\S+) {NUMBER}\s*$", run_log, re.MULTILINE)}
+def end_state(path):
+    """Every node's last voltage in the regulation deck's state.raw; a device's internal node (its name
+    holds '#') is left out, since a node set cannot name it."""
+    vectors = read_raw(path)
+    state = {}
+    for name, values in vectors.items():
+        node = re.fullmatch(r"v\((.+)\)", name)
+        if node and "#" not in name:
+            state[node.group(1)] = float(values[-1])
+    if not state:
+        raise ValueError(f"{path} holds no node voltage")
+    return state
 
 
 def readings(dc_log):
@@ -181,7 +195,7 @@ def main():
     code = printed(run_log, "trim_code")
     supply = printed(run_log, "supply_v")
     rail = printed(run_log, "rail_v")
-    state = end_state(run_log)
+    state = end_state(folder / "state.raw")
     run_deck = (folder / "run.sp").read_text()
     temp_line = re.search(rf"^\.temp {NUMBER}\s*$", run_deck, re.MULTILINE)
     if not temp_line:

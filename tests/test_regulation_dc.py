@@ -65,14 +65,43 @@ def test_dc_deck_swaps_sources_temperature_and_control():
     assert second.index("v(vout)[20]") < second.index('"select3_v') < second.index("v(vout)[40]") < second.index('"select2_v')
     assert "AIN " not in deck and "ACAL " not in deck and "AOUT " not in deck and "TRIM0_D DONE_D" not in deck
     assert "XBCLK CLK_CELL" in deck and "XBENA EN_A EN_A_B" in deck and "RHOLD0 EN_A_B VSS 1k" in deck
-    assert ".nodeset v(vout)=1.2 v(ga)=0.5" in deck and "v(xdut.xa1.tail)=0.5" in deck
+    nodesets = [line for line in deck.splitlines() if line.startswith(".nodeset ")]
+    assert [len(line.split()) - 1 for line in nodesets] == [8, 2]
+    assert nodesets[0].startswith(".nodeset v(ga)=0.5 v(vout)=1.2 v(xdut.fb)=0.5")
+    assert nodesets[1] == ".nodeset v(xdut.xa1.hold)=0.5 v(xdut.xa1.tail)=0.5"
     assert "optran 1 1 1 5u 1m 0" in deck
     assert "optran 1 1 1 2u 1m 0" in regulation_dc.dc_deck(DECK, 1, 3.3, 1.2, -40.0, STATE, "2u")
 
 
-def test_end_state_reads_every_state_line():
-    state = regulation_dc.end_state("state vout 1.2013\nstate xdut.fb 6.0e-01\nstate_x = 3\n")
-    assert state == {"vout": 1.2013, "xdut.fb": 0.6}
+def write_raw(path, names, rows):
+    """An ngspice ASCII raw file with a time vector and the given vectors."""
+    header = ["Title: test", "Plotname: linearized", "Flags: real", f"No. Variables: {len(names) + 1}",
+              f"No. Points: {len(rows)}", "Variables:", "\t0\ttime\ttime"]
+    header += [f"\t{index + 1}\t{name}\t{'current' if name.startswith('i(') else 'voltage'}"
+               for index, name in enumerate(names)]
+    values = ["Values:"]
+    for point, row in enumerate(rows):
+        values += [f" {point}\t{point * 1e-7:g}"] + [f"\t{value:g}" for value in row]
+    path.write_text("\n".join(header + values) + "\n")
+    return path
+
+
+def test_end_state_reads_each_node_at_the_last_point(tmp_path):
+    raw = write_raw(tmp_path / "state.raw", ["v(vout)", "v(xdut.fb)", "i(vin)", "v(n.xdut.xm1.nsg13#bi)"],
+                    [[1.0, 0.7, 1e-3, 0.1], [1.2013, 0.6, 2e-3, 0.2]])
+    assert regulation_dc.end_state(raw) == {"vout": 1.2013, "xdut.fb": 0.6}
+
+
+def test_end_state_fails_on_a_missing_garbled_or_empty_file(tmp_path):
+    with pytest.raises(ValueError):
+        regulation_dc.end_state(tmp_path / "absent.raw")
+    raw = write_raw(tmp_path / "state.raw", ["v(vout)"], [[1.0], [1.2]])
+    raw.write_text(raw.read_text().replace("\t1.2\n", "\t1.2x\n"))
+    with pytest.raises(ValueError):
+        regulation_dc.end_state(raw)
+    internal = write_raw(tmp_path / "internal.raw", ["i(vin)", "v(n.xdut.xm1.nsg13#bi)"], [[1.0, 0.1]])
+    with pytest.raises(ValueError):
+        regulation_dc.end_state(internal)
 
 
 def test_dc_deck_fails_without_the_end_state():
