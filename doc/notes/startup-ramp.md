@@ -97,3 +97,30 @@ points, peak input current 99 to 120 mA, and VOUT 1.198 to 1.212 V when FAST fal
 What round 5 costs: at release A1's drive node jumps to about 1.25 V, GATE dips to 0.55 V, and VOUT jumps to
 about 0.45 V within 3 us (slow corner, 0.1 mA). ramp_slope_error, which reads that jump, rose to
 2.1 to 2.5 at slow (from 1.18) and 1.6 to 2.0 at typ. The release kick on FB (R32) is unchanged.
+
+## Round 6: the SS switch and the FB gate's charge
+
+Round 5 left two faults at release, both seen in a scratch copy of the startup deck (typ, 0.1 mA, GATE,
+FB, SS, FB gate, tail, TN, TP and the drive node saved):
+
+1. **FB's kick.** A1's FB gate sits at VREF through CAL. When CAL falls it is switched onto FB, which had
+   only its own 0.15 pF: FB jumped from 0 to 0.18 V and the gate fell from 0.60 to 0.18 V, about 27 fC.
+2. **The jump to 0.45 V.** Near SS = 0 the tail sits at about 1.25 V, and the switch that parts the SS
+   device from the tail in CAL (2/0.4 um, gate at VSS) has the same gate drive as the SS device itself.
+   The two then act as one device of their series W/L, about 4.6 against the FB device's 60, so the pair
+   balanced only with FB 90 mV above SS. VOUT jumped to 0.45 V within 3 us (FB 0.27 V against SS 0.10 V at
+   10 us after release), with TP pulled to 0.03 V and the drive node to 1.4 V. As SS rose the switch
+   gained drive and FB came back to SS; that kink is what ramp_slope_error read at typ and slow.
+
+| Change (scratch startup deck, typ, 0.1 mA) | release kick | ramp_slope_error | peak input current |
+|---|---|---|---|
+| round 5 | 198 mV | 2.02 | 119 mA |
+| SS switch 240/0.4 um | 167 mV | 0.051 | 30 mA |
+| the same, 8 pF across the divider's upper arm | 3.98 mV | 0.022 | 24 mA |
+
+A capacitor across the upper arm alone adds a zero and a pole to A1's path, and with 10 pF
+stability_ramp's operating point at 44.5 mA no longer converged (typ). Equal capacitors across both arms
+(5 pF each) keep FB at VOUT / 2 at every frequency and give the FB gate's charge the same 10 pF; with
+them the 44.5 mA point converged and read 66.5 degrees, against 59.8 with the switch change alone
+(scratch copy of the stability_ramp deck, typ). Both changes are kept: the SS switch is 240/0.4 um and
+wadlo_divider holds two 5 pF cmim capacitors (6,612 um2 of MIM).
