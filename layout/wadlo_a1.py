@@ -152,10 +152,10 @@ ramp_tail = mos("XMTX", parts=4)
 trip_feed = mos("XTF", parts=2)
 NMOS_LEAD = {"above": ["TN", "", "decide", "", "decide_b", ""], "below": ["TN", "", "decide", "", "decide_b", ""]}
 nmos = UnitRow("nmos", cells("XMNB", "XM6R", "XM6", "XSPN", "XSH", "XPRN") + interdigitated("XM3", "XM4")
-               + cells("XS1N", "XCRN", "XM7", "XM7D", "XCIN", "XCON"), "VSS", lead=NMOS_LEAD)
+               + cells("XS1N", "XCRN", "XM7", "XM7D", "XDRN", "XCIN", "XCON"), "VSS", lead=NMOS_LEAD)
 nmos.nets["below"].remove("CRST")
 nmos.nets["below"] += ["", "CRST"]
-comparator = UnitRow("comparator", cells("XM7F", "XM7S", "XCIP", "XCOP", "XCRP", "XS1P"), "VIN", lead=NMOS_LEAD)
+comparator = UnitRow("comparator", cells("XM7F", "XM7S", "XDRP", "XCIP", "XCOP", "XCRP", "XS1P"), "VIN", lead=NMOS_LEAD)
 comparator.nets["below"].remove("CRSTB")
 comparator.nets["below"] += ["", "CRSTB"]
 rows = [
