@@ -68,12 +68,14 @@ Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed 
 
 ## Results
 
-Figures from one sign-off run of this revision (`signoff run signoff/wadlo.toml`), with the kit's models at
-the corners of the specification (typ: tt, 3.3 V, 27 C; slow: ss, 2.0 V, -40 C; fast: ff, 3.6 V, 125 C).
-Netlist: A2, the RC filter and the level shifters from their extracted layouts (capacitance only); A1, the
-trim DAC and the other blocks as schematics (A1 and the DAC are drawn, but the comparator misses its
-decision on their extraction; see the pending list). The last column gives the wall seconds of one run in
-that sign-off run, one ngspice thread a run, eight runs at once.
+Figures from one sign-off run (`signoff run signoff/wadlo.toml`) made before the comparator's decide
+reset, with the kit's models at the corners of the specification (typ: tt, 3.3 V, 27 C; slow: ss,
+2.0 V, -40 C; fast: ff, 3.6 V, 125 C). Netlist: A2, the RC filter and the level shifters from their
+extracted layouts (capacitance only); A1, the trim DAC and the other blocks as schematics. The
+configuration now takes A1 and the DAC from their extracted layouts too. The comparator row comes from
+`signoff sim` runs on that netlist, and the trim-step, phase-margin and excursion figures on it are in the
+note on the comparator on the extracted A1 and trim DAC, section Decide node reset. The last column gives
+the wall seconds of one run in that sign-off run, one ngspice thread a run, eight runs at once.
 
 | Row | Limit | typ | slow | fast | Bench, s a run | State |
 |---|---|---|---|---|---|---|
@@ -98,7 +100,7 @@ that sign-off run, one ngspice thread a run, eight runs at once.
 | Settled short through 0.1 Ohm | 55 to 130 mA | 104.5 | 103.1 | 91.4 | short_circuit, 18 to 50 | met |
 | Trim step over -40 to 125 C | 1.2 to 2.0 mV | 1.45 to 1.52 | 1.58 to 1.66 | 1.32 to 1.38 | trim_step, 1 to 3 | met |
 | Trim step drift | 7 % | 3.0 | 3.2 | 3.1 | trim_step | met |
-| Comparator decision from the opposite state | 1 us | 0.65 | 0.40 | 0.80 | comparator, 9 to 14 | met |
+| Comparator decision from the opposite state | 1 us | 0.11 | 0.06 | 0.17 | comparator, about 45 | met (A1 and DAC extracted) |
 | A2 current at 25 mV | 10 uA | 18.1 | 21.6 | 11.8 | a2_drive, 6 to 10 | met |
 | Logic bench failures, unknown outputs after reset | 0 | 0, 0 | | | logic_bench, logic_reset | met |
 | Worst shifter delay | 50 ns | 5.2 | 10.3 | 4.8 | shifters, 72 to 76 | met |

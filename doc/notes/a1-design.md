@@ -24,4 +24,4 @@ With 7.5 uA in the trip replica, C1 took 40 us to reach 98 % of its preset level
 
 ## Decision time with a biased reset level
 
-During CRST the replica stage sits slightly past its own trip, so CMP rests low while the node is held. A half step that must bring CMP high is the slow case and sets the decision time (0.13 to 0.22 us over the three corners). For a half step the other way, CMP already reads low when CRST falls and stays low. The comparator bench counts that case as zero time, and only when CMP was high before the code step and is still low at the sample point.
+During CRST the replica stage sits slightly past its own trip, so CMP rests low while the node is held. A half step that must bring CMP high is the slow case and sets the decision time (0.13 to 0.22 us over the three corners). For a half step the other way, CMP already reads low when CRST falls and stays low. The comparator bench counts that case as zero time, and only when CMP was high before the code step and is still low at the sample point. The decide node is now reset to the first inverter's threshold while CRST is high; see the note on the comparator on the extracted A1 and trim DAC, section Decide node reset.

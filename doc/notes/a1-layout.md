@@ -45,3 +45,7 @@ and decide_b take the nearest tracks with empty places beside them, and CRST and
 extraction gives TN 34 fF, decide 15 fF, and CRST 0.05 fF to TN. The figures and the reason are in the note
 on the comparator on the extracted A1 and trim DAC. With the ramp tail at sixteen times A1's tail, drawn in four
 rows of 30 fingers, the block is 135,036 um2.
+
+The decide reset switches sit with the inverters, XDRN between XM7D and XCIN in the NMOS row and XDRP between
+XM7S and XCIP in the comparator row, with their gates on the CRST and CRSTB tracks. The block's area is
+unchanged.

@@ -87,3 +87,69 @@ The schematic decides in 0.80 us at fast. The wiring that both drawn blocks cann
 0.2 us margin: TN's own tracks from the NMOS row to the pair rows, decide between two rows, and the DAC's
 source nodes, which span its common-centroid array. So the fast corner stays open, and signoff/wadlo.toml
 still simulates A1 and the DAC as schematics.
+
+## Decide node reset
+
+With the present layouts the fast corner's miss lies in the comparator itself. A scratch copy of the bench deck that
+saved TN, the trip replica, decide and CMP (fast, both blocks extracted) shows where the time went. While
+CRST holds TN at the trip level, XM7's current equals the feed's within a few nA, so the decide node keeps
+the level of the previous code: 0.46 V before the first case, 2.92 V before the second. After the release
+it had to slew about 1.2 V to the first inverter's threshold, 1.73 V, on a few tens of nA, while TN ramped
+at about 29 mV/us. The first case took 1.14 us and the second 1.00 us.
+
+XDRN and XDRP, a minimum complementary switch from decide to decide_b on CRST and CRSTB, now close the
+first inverter on itself while CRST is high, so each decision starts at the inverter's threshold. XM7, its
+degeneration and its feed are unchanged, so the trip replica and the comparator copy keep the output
+device's ratio (design review, R28). In the layout XDRN sits between XM7D and XCIN in the NMOS row and XDRP
+between XM7S and XCIP in the comparator row; CRST and CRSTB keep the outermost tracks. The extraction gives
+TN 34.7 fF of wiring (34.3 before) and decide 17.1 fF (14.6), and the block's area is unchanged.
+
+The switch has two costs. CMP sits near mid-supply while CRST is high, and is read only one cycle after
+CRST falls. The two inverters then draw about 0.2 mA from VIN at fast and 25 uA at slow, 1 us a bit (VIN
+current in the scratch deck, extracted, fast: 344 uA while CRST is high against 123 to 166 uA after the
+decision).
+
+Other changes were tried first on the same scratch netlist (extracted, fast). They change TN's ramp or
+decide's current but leave decide its 1.2 V to slew:
+
+| Change to the comparator, scratch, extracted, fast | First case | Second case |
+|---|---|---|
+| none | 1.14 us | 1.00 us |
+| XM7 cascoded from a 1.0 V bench source | 1.08 us | 1.32 us, after the sample |
+| XM7 and its feed halved, degeneration doubled | none by 5.5 us | 1.40 us, after the sample |
+| XM7 and its feed doubled, degeneration halved | 0.87 us | 0.69 us |
+| decide reset, as kept | 0.17 us | CMP low from the release |
+
+Doubling XM7 and its feed decides, but with 0.13 us to spare and twice XM7's gate on TN.
+
+Sign-off tool runs with the reset, `signoff sim signoff/wadlo.toml BENCH --corner C -j 2`, A1 and the DAC
+from their extracted layouts (capacitance only) unless marked schematic:
+
+| Row | typ | slow | fast |
+|---|---|---|---|
+| comparator_time, extracted | 0.109 us | 0.064 us | 0.173 us |
+| comparator_time, schematic (`--schematic`) | 0.364 us | 0.170 us | 0.525 us |
+| comparator_shift, extracted | 0.073 mV | 0.168 mV | 0.166 mV |
+| trim step, extracted (trim_step) | 1.456 to 1.521 mV | 1.584 to 1.660 mV | 1.317 to 1.379 mV |
+| trim step drift, extracted (trim_step) | 3.03 % | 3.21 % | 3.17 % |
+| A1 gain, `signoff run signoff/wadlo_a1.toml` | 52.1 dB | 57.6 dB | 46.6 dB |
+
+On the extraction the second case reads CMP low from the release on, so the first case sets the time. On the
+schematic at fast it is the other way round. The CRST switch's NMOS, the only half that conducts with TN
+near 0.5 V, leaves TN 40 mV low at the release there, against 14 mV on the extraction, where TN carries
+some 250 fF. CMP goes high first, and the second case waits for TN to climb back past the trip level.
+That kick sets most of the time that is left.
+
+The loop at typ with A1 and the DAC extracted against both as schematics (stability, load_step):
+
+| Figure, typ | Extracted | Schematic |
+|---|---|---|
+| Phase margin, 0.1 / 20 mA | 77.55 / 61.56 deg | 77.51 / 61.94 deg |
+| Gain margin, 0.1 / 20 mA | 53.1 / 18.4 dB | 53.7 / 19.2 dB |
+| A1 output current at 0.1 mA, 27 / -40 / 125 C | 2.73 / 2.82 / 2.65 uA | 2.73 / 2.82 / 2.65 uA |
+| Excursion rising, 2.0 / 3.6 V | 22.99 / 21.77 mV | 23.0 / 21.8 mV |
+| Excursion falling, 2.0 / 3.6 V | 23.71 / 22.31 mV | 23.7 / 22.3 mV |
+
+The schematic excursions are the sign-off run's, from the Results section of Wadlo; the schematic margins
+come from the same stability run on a copy of the configuration without the two cells. signoff/wadlo.toml now
+simulates A1 and the DAC from their extraction.
