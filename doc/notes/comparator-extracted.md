@@ -151,5 +151,12 @@ The loop at typ with A1 and the DAC extracted against both as schematics (stabil
 | Excursion falling, 2.0 / 3.6 V | 23.71 / 22.31 mV | 23.7 / 22.3 mV |
 
 The schematic excursions are the sign-off run's, from the Results section of Wadlo; the schematic margins
-come from the same stability run on a copy of the configuration without the two cells. signoff/wadlo.toml now
+come from the same stability run on a copy of the configuration without the two cells.
+
+The calibration still finds the same code. `signoff sim signoff/wadlo.toml regulation --corner typ --samples 0
+--at vdd=3.3` (extracted) ends on code 16 with 0.87, 1.05 and 1.73 mV of error at -40, 27 and 125 C, and
+the same run on the copy without the two cells gives code 16 and 0.87, 1.05 and 1.74 mV. The startup runs
+(extracted, all three corners) are ready at 143.72 us at both loads. The kick on FB when CAL falls, already
+open (design review, R32), grows with A1 and the DAC extracted: 311, 331 and 298 mV at typ, slow and fast,
+against 198 mV at typ on the copy without the two cells. signoff/wadlo.toml now
 simulates A1 and the DAC from their extraction.
