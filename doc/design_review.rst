@@ -209,8 +209,10 @@ row is on the pending list.
      - When CAL falls, A1's non-inverting gate, held at VREF through CAL, shares its charge with FB:
        FB kicks by about 0.2 V for 0.1 us.
      - moderate
-     - Not fixed.
-     - startup_release and restart_release; pending
+     - 6.5 pF of cmim across each of the divider's arms takes the charge (equal capacitors on equal
+       arms keep FB at VOUT / 2 at every frequency), and the half-step switch sits on the FB gate's
+       side, so the half-step resistor stays at VREF. See the note on the soft-start ramp, round 6.
+     - startup_release and restart_release
    * - R33
      - The bleed's gate feed-forward is sized for 0.1 mA; at 20 mA it lifts GATE by 0.17 V and VOUT
        falls by about 35 mV, which A1 in its ramp state does not remove before FAST falls.
@@ -219,3 +221,11 @@ row is on the pending list.
        FAST later (144 us), so A1 in its ramp state has 30 us to recover, and the ramp tail is sixteen
        times A1's tail, which halves the residue at 0.1 mA. See the note on the soft-start ramp, round 5.
      - startup and restart at both loads and every corner (ready_us, vout_fast_v); met
+   * - R34
+     - Near SS = 0 the switch that parts the SS device from the tail has the SS device's own gate
+       drive, so the two act as one device of W/L 4.6 against the FB device's 60. The loop then holds
+       FB 90 mV above SS, and VOUT jumps to 0.45 V within 3 us of the release.
+     - serious
+     - The switch is 240/0.4 um, so the SS side keeps 91 % of its W/L. See the note on the soft-start
+       ramp, round 6.
+     - startup_ramp and restart_ramp

@@ -12,8 +12,10 @@ XMS D IREF VIN VIN sg13_hv_pmos w=2u l=8u ng=1
 XST SS CAL D D sg13_hv_pmos w=1u l=1u ng=1
 XSD VSS CALB D D sg13_hv_pmos w=1u l=1u ng=1
 
-* ramp capacitor: 10 pF, 10 mV/us at SS
-XCS SS VSS cap_cmim w=81u l=81u
+* ramp capacitor: 6.7 pF, 15 mV/us at SS
+* At 10 mV/us VOUT arrived at 107 to 123 us, and at the fast corner and 0.1 mA the residue of the
+* arrival had not decayed when FAST fell (VOUT 1.2141 V). At 15 mV/us it arrives some 20 us earlier.
+XCS SS VSS cap_cmim w=66.5u l=66.5u
 
 * SS follows FB in calibration, minimum switch
 XSF SS CAL FB VSS sg13_hv_nmos w=1u l=0.45u ng=1

@@ -207,7 +207,16 @@ columns = {net: channel + 0.5 + index * TRACK_PITCH for index, net in enumerate(
 capacitors = [name for name, device in DEVICES.items() if device[1] == "cap_cmim"]
 CAP = microns(DEVICES[capacitors[0]][2]["w"])
 cap_cell = kit.device("cmim", w=f"{CAP:g}u", l=f"{CAP:g}u")
-cap_x = left_edge
+
+
+def under_plates(origin):
+    """Whether the hold and VSS columns both land under a plate of an array starting at origin."""
+    offsets = [columns[net] - origin for net in ("hold", "VSS")]
+    return all(0 <= offset < CAP_COLUMNS * CAP_PITCH and 3.0 < offset % CAP_PITCH < CAP - 3.0 for offset in offsets)
+
+
+# the array starts at the left edge, or as little left of it as puts both columns under plates
+cap_x = next(left_edge - 0.5 * step for step in range(int(2 * CAP_PITCH)) if under_plates(left_edge - 0.5 * step))
 cap_y = resistors.top + resistors.reach("above") + 8.0
 slots = [(index % CAP_COLUMNS, index // CAP_COLUMNS) for index in range(len(capacitors))]
 for column, row in slots:

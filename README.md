@@ -110,15 +110,15 @@ rows come from their extracted layouts in their own configurations:
 
 | Block | Row | typ | slow | fast | Area | MIM |
 |---|---|---|---|---|---|---|
-| wadlo_a1 | open-loop gain, at least 38 dB | 52.1 dB | 57.6 dB | 46.6 dB | 135,036 um2 | 66,645 um2 (C1, 100 pF) |
+| wadlo_a1 | open-loop gain, at least 38 dB | 52.1 dB | 57.6 dB | 46.6 dB | 134,900 um2 | 66,645 um2 (C1, 100 pF) |
 | wadlo_trimdac | smallest code step, 5 to 20 nA | 9.81 nA | 12.37 nA | 7.22 nA | 29,429 um2 | |
 | wadlo_a2 | current at 25 mV, at least 10 uA | 19.3 uA | 25.5 uA | 11.8 uA | 12,327 um2 | |
 | wadlo_rcfilt | long time constant, at least 0.7 ms | 1.39 ms | 2.21 ms | 0.75 ms | 22,096 um2 | 16,900 um2 |
 | wadlo_lsup | delay into 0.5 pF, at most 25 ns | 5.24 ns | 10.28 ns | 4.83 ns | 766 um2 (ten used) | |
 | wadlo_lsdn | delay, at most 10 ns | 0.79 ns | 1.16 ns | 0.63 ns | 314 um2 | |
 
-The regulator's MIM in all, drawn and schematic (soft start 6,561 um2, pass replica 324 um2), is
-90,430 um2, 0.09 mm2. The full list of what is open is `signoff/pending`.
+The regulator's MIM in all, drawn and schematic (soft start 4,422 um2, divider 11,250 um2, pass replica
+324 um2), is 99,541 um2, just under 0.1 mm2. The full list of what is open is `signoff/pending`.
 
 ## What differs from the plan
 

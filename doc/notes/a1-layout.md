@@ -44,7 +44,10 @@ and the NMOS devices on TN and decide sit at the channel end of the NMOS row. In
 and decide_b take the nearest tracks with empty places beside them, and CRST and CRSTB the outermost. The
 extraction gives TN 34 fF, decide 15 fF, and CRST 0.05 fF to TN. The figures and the reason are in the note
 on the comparator on the extracted A1 and trim DAC. With the ramp tail at sixteen times A1's tail, drawn in four
-rows of 30 fingers, the block is 135,036 um2.
+rows of 30 fingers, the SS switch at 240 um in 24 fingers and the half-step switch on the FB gate's side,
+the block is 134,900 um2 (`signoff run signoff/wadlo_a1.toml`). Where a wider row moves the channel's hold or
+VSS column under a gap between C1's plates, the array starts as little left of the rows as puts both under a
+plate.
 
 The decide reset switches sit with the inverters, XDRN between XM7D and XCIN in the NMOS row and XDRP between
 XM7S and XCIP in the comparator row, with their gates on the CRST and CRSTB tracks. The block's area is

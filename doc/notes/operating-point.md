@@ -39,3 +39,10 @@ levels, with the load taken to 20 mA and back first, and even at a point where n
 neighbour; at 20 mA the same sample reads 1.199 V. In the sign-off run six of the eighteen mismatch runs end
 that way or stop with too many alternations between the analog and the event-driven solution, so the
 accuracy row stays pending.
+
+The regulation deck now keeps every node from 147 us on (state.raw) and the DC run starts from a node set
+of every node's last level, not ten of them (a device's internal nodes cannot be set). In the typ mismatch
+run (`signoff sim signoff/wadlo.toml regulation --corner typ`, before the start-up's round 6) that read
+sample 2, which had failed, and left sample 6 without an operating point: every fallback step ends in
+'timestep too small', and neither a 2000-iteration limit nor the plain Newton step before gmin stepping
+changed that. The accuracy row stays pending.

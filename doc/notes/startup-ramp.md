@@ -123,4 +123,22 @@ stability_ramp's operating point at 44.5 mA no longer converged (typ). Equal cap
 (5 pF each) keep FB at VOUT / 2 at every frequency and give the FB gate's charge the same 10 pF; with
 them the 44.5 mA point converged and read 66.5 degrees, against 59.8 with the switch change alone
 (scratch copy of the stability_ramp deck, typ). Both changes are kept: the SS switch is 240/0.4 um and
-wadlo_divider holds two 5 pF cmim capacitors (6,612 um2 of MIM).
+wadlo_divider holds a capacitor across each arm.
+
+With A1 and the trim DAC taken from their extraction the FB gate carries about three times the charge:
+its wiring adds some 115 fF, and the half-step network's node, which moved with it, some 75 fF more. Runs of
+`signoff sim signoff/wadlo.toml startup` (A1, the DAC, A2, the filter and the shifters extracted):
+
+| Change | Corner | release kick | Kept |
+|---|---|---|---|
+| 5 pF across each divider arm | typ | 9.7 mV | |
+| the half-step switch moved to the FB gate's side, so the resistor and its node stay at VREF | typ | 5.5 mV | yes |
+| the same, with the FB gate sensing the resistor through a minimum switch that carries no current | typ | 5.8 mV | no |
+| 6.5 pF across each arm | typ / slow / fast | 4.2 / 5.5 / 4.4 mV | |
+
+The last run also showed a new fault: at the fast corner and 0.1 mA, VOUT was 1.2141 V when FAST fell and
+was ready only at 195.7 us. The ramp without its jump arrives later (107 to 123 us, against BLEED's fall at
+114 us), and the arrival's residue had not decayed. In scratch copies of the deck (fast 0.1 mA and slow
+20 mA) a ramp capacitor of 6.7 pF (15 mV/us) gave 1.2082 and 1.1988 V when FAST fell, and BLEED falling at
+128 us instead left the fast point out of the band. So the ramp capacitor is now 6.7 pF, and its saved MIM
+goes to the divider: 8.4 pF across each arm.
