@@ -13,8 +13,9 @@ point at all. A change of code inside one sweep stopped it with 'timestep
 too small' in one sample. The logic's bridges and state machine are taken out and its output cells'
 inputs held low, because with them in some samples stopped on 'too many analog/event-driven solution
 alternations'; the cells stay, so the devices are the same. The first operating point's transient
-fallback tries three steps in turn. A temperature other than the run's gives only the records cold_mv
-and hot_mv; where it has no reading, the log says so and the record is left out.
+fallback tries three steps in turn at the run's temperature, each run stopped after four minutes. A
+temperature other than the run's tries the first step only and gives only the records cold_mv and
+hot_mv; where it has no reading, the log says so and the record is left out.
 
 | figure | TRIM | temperature |
 |---|---|---|
@@ -44,6 +45,9 @@ STEPS = 20
 # transient fallback steps of the first operating point, tried in turn: in one mismatch sample 5 us
 # stopped with 'timestep too small'
 FALLBACK_STEPS = ("5u", "2u", "1u")
+# one DC run reads in 20 to 70 s; one that runs on past this has lost its way (a run of nearly
+# ten minutes read a false solution)
+DC_SECONDS = 240
 # the output cells' inputs, behind the logic's output bridge
 BRIDGED = ("EN_A", "CAL", "FAST", "BLEED", "CRST", "TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0", "DONE")
 # the loop's nodes, which the node set must hold
@@ -170,14 +174,18 @@ def figures(by_temp, run_temp):
     return result
 
 
-def dc_reading(folder, run_deck, code, supply, rail, temp, state):
+def dc_reading(folder, run_deck, code, supply, rail, temp, state, steps=FALLBACK_STEPS):
     """The four readings at one temperature, trying each fallback step until one run reads them."""
     problem = ""
-    for step in FALLBACK_STEPS:
+    for step in steps:
         name = f"dc_{temp:g}_{step}"
         (folder / f"{name}.sp").write_text(dc_deck(run_deck, code, supply, rail, temp, state, step))
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
-                              timeout=1200)
+        try:
+            done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
+                                  timeout=DC_SECONDS)
+        except subprocess.TimeoutExpired:
+            problem = f"ngspice ran past {DC_SECONDS} s; see {folder / name}.sp"
+            continue
         (folder / f"{name}.log").write_text(done.stdout + done.stderr)
         if done.returncode != 0:
             problem = f"ngspice exited with {done.returncode}; see {folder / name}.log"
@@ -206,7 +214,7 @@ def main():
     for temp in (-40.0, 125.0):
         if temp not in by_temp:
             try:
-                by_temp[temp] = dc_reading(folder, run_deck, code, supply, rail, temp, state)
+                by_temp[temp] = dc_reading(folder, run_deck, code, supply, rail, temp, state, FALLBACK_STEPS[:1])
             except RuntimeError as error:
                 print(f"record left out: {error}")
     for name, value in figures(by_temp, run_temp).items():

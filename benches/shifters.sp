@@ -58,7 +58,8 @@ set num_threads=1
 save vin vdd_aon en_in done cmp_lv en_a cal fast bleed crst trim0 trim1 trim2 trim3 trim4
 + en_a_y en_a_yb cal_y cal_yb fast_y fast_yb bleed_y bleed_yb crst_y crst_yb
 + trim0_y trim0_yb trim1_y trim1_yb trim2_y trim2_yb trim3_y trim3_yb trim4_y trim4_yb
-tran 10n 140u
+* DONE rises at 148 us, edge 72 of the clock after enable
+tran 10n 160u
 
 let rail_aon = v(vdd_aon)[0]
 let rail_in = v(vin)[0]

@@ -160,3 +160,13 @@ def test_halved_error_reads_half():
 def test_readings_fail_on_a_missing_or_garbled_log(text):
     with pytest.raises(ValueError):
         regulation_dc.readings(text)
+
+
+def test_dc_reading_fails_when_every_step_runs_too_long(tmp_path, monkeypatch):
+    def too_long(command, **options):
+        raise regulation_dc.subprocess.TimeoutExpired(command, options["timeout"])
+
+    monkeypatch.setattr(regulation_dc.subprocess, "run", too_long)
+    with pytest.raises(RuntimeError, match="ran past"):
+        regulation_dc.dc_reading(tmp_path, DECK, 1, 3.3, 1.2, 27.0, STATE, ("5u", "2u"))
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["dc_27_2u.sp", "dc_27_5u.sp"]

@@ -10,8 +10,11 @@ fails. The bench reads the rails from the saved supply nodes and passes the plan
 Inside an `if`, the character `>` is taken as an output redirection and writes a file named after
 the right-hand side. The bench uses `gt`, `lt`, `eq`, `ne`, `and` and `or` throughout.
 
-With `tran 2n 140u` the maximum step is 2 ns, and the run took 3.5 minutes at the typical corner.
+With `tran 2n 140u` (then the length of the run) the maximum step is 2 ns, and the run took 3.5 minutes at the typical corner.
 With `tran 10n 140u` the step still shrinks at every edge and the run takes about 70 s.
 
 Two `signoff sim` runs of the same bench cannot share the run folder, so corners of one bench are
 run one after the other.
+
+When DONE moved to 148 us (the start-up's round 5) the bench still stopped at 140 us, so its DONE
+measure found nothing and the sign-off run failed shifter_delay at every corner. It now runs to 160 us.
