@@ -142,3 +142,15 @@ was ready only at 195.7 us. The ramp without its jump arrives later (107 to 123 
 20 mA) a ramp capacitor of 6.7 pF (15 mV/us) gave 1.2082 and 1.1988 V when FAST fell, and BLEED falling at
 128 us instead left the fast point out of the band. So the ramp capacitor is now 6.7 pF, and its saved MIM
 goes to the divider: 8.4 pF across each arm.
+
+With all of round 6, `signoff sim signoff/wadlo.toml startup` gives, at typ, slow and fast and both loads,
+ready_us 143.7 us, a release kick of 3.1 to 4.1 mV, ramp_slope_error 0.05 to 0.18, peak input current 42
+to 59 mA and VOUT 1.198 to 1.209 V when FAST falls. Scratch copies of the deck at typ and at the fast
+corner (3.6 V), 0.1 mA, with GATE, SS, FB, TN, TP and the drive node saved, show a straight ramp from the
+release to VOUT's arrival near 87 us (fast) and 90 us (typ), GATE settling within 2 us of the release
+without a dip, A1's output current 10 to 15 uA through the ramp and the input current near 32 mA. At
+0.1 mA VOUT overshoots the arrival to 1.224 V (typ) and stays above the 1 % band until BLEED falls at
+118 us, which brings it down by about 18 mV to 1.206 V; FAST's edge then moves it by under 0.5 mV.
+
+The restart's kick is not the FB gate's charge: it is 1.9 to 9.6 mV in the sign-off run, and largest
+from a charged output, where the FB gate moves least. It is still open.
