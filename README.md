@@ -68,45 +68,47 @@ Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed 
 
 ## Results
 
-Figures from one sign-off run (`signoff run signoff/wadlo.toml`) made before the comparator's decide
-reset, with the kit's models at the corners of the specification (typ: tt, 3.3 V, 27 C; slow: ss,
-2.0 V, -40 C; fast: ff, 3.6 V, 125 C). Netlist: A2, the RC filter and the level shifters from their
-extracted layouts (capacitance only); A1, the trim DAC and the other blocks as schematics. The
-configuration now takes A1 and the DAC from their extracted layouts too. The comparator row comes from
-`signoff sim` runs on that netlist, and the trim-step, phase-margin and excursion figures on it are in the
-note on the comparator on the extracted A1 and trim DAC, section Decide node reset. The last column gives
-the wall seconds of one run in that sign-off run, one ngspice thread a run, eight runs at once.
+Figures from the sign-off run of `.ci/run` at revision be8ef42 (`signoff run signoff/wadlo.toml`, SIGNOFF
+OPEN), with the kit's models at the corners of the specification (typ: tt, 3.3 V, 27 C; slow: ss, 2.0 V,
+-40 C; fast: ff, 3.6 V, 125 C). Netlist: A1, the trim DAC, A2, the RC filter and the level shifters from
+their extracted layouts (capacitance only), the other blocks as schematics. Worst is the figure that
+decides the row, with where it falls; range is over every run of the row. The whole-regulator part of the
+run took 3,552 s on eight cores, one ngspice thread a run.
 
-| Row | Limit | typ | slow | fast | Bench, s a run | State |
-|---|---|---|---|---|---|---|
-| Excursion, load rising (2.0 / 3.6 V) | 50 mV | 23.0 / 21.8 | 19.9 / 18.6 | 28.5 / 27.3 | load_step, 71 to 76 | met |
-| Excursion, load falling (2.0 / 3.6 V) | 50 mV | 23.7 / 22.3 | 18.1 / 16.8 | 34.9 / 33.4 | load_step, 71 to 76 | met (30 mV stretch missed fast) |
-| Phase margin, 0.1 / 20 mA | 45 deg | 77.5 / 61.9 | 80.6 / 54.7 | 71.9 / 71.2 | stability, 6 to 17 | met |
-| Phase margin, FAST and BLEED high, 4.6 to 44.5 mA | 45 deg | 71 to 77 | 66.5 to 79 | 67 to 81 | stability_ramp, 4 to 300 | met (slow 24.5 and 44.5 mA from scratch runs with the 1 us fallback) |
-| A1 output current at 0.1 mA, -40 / 125 C | 1 to 8 uA | 2.65 to 2.82 | 3.09 to 3.40 | 2.40 to 2.49 | stability, 6 to 17 | met |
-| PSRR at 10 kHz, 10 mA, 2.0 V | 40 dB | 50.9 | 52.0 | 49.8 | psrr, 4 | met |
-| Quiescent current at 0.1 mA | 50 uA | 35.4 | | | quiescent, 11 | met (held at typ) |
-| Output noise 10 Hz to 100 kHz, 0.1 / 20 mA | 60 uV | 18.7 / 24.4 | | | noise, 9 | met (stretch, .noise estimate) |
-| Output error after calibration, nominal | 8 mV | 1.05 | 0.87 | 2.10 | regulation, 103 to 953 | met |
-| Output error, typ process, 2.0 / 3.6 V and -40 / 125 C | 8 mV | 0.80 to 1.82 | | | regulation | met |
-| Output error under mismatch, 6 samples | 8 mV | 1.10 to 1.90 | 0.91 to 2.43 | 1.71 to 3.89 | regulation | pending: 6 of 18 runs give no DC reading |
-| Start-up peak, 0.1 / 20 mA | 1.32 V | 1.228 / 1.219 | 1.217 / 1.211 | 1.224 / 1.215 | startup, 131 to 144 | met |
-| Start-up input current | 150 mA | 114 | 78 | 86 | startup | met |
-| VOUT - VFILT at the FAST edge | 1 mV | 0.005 / 0.19 | 0.02 / 0.18 | 0.01 / 0.24 | startup | met |
-| Ready time, 0.1 / 20 mA | 150 us | none / 166 | 180 / 129.7 | none / 193 | startup | pending |
-| Kick on SS or FB when CAL falls | 5 mV | 196 | 230 | 185 | startup | pending (R32) |
-| Ramp smoothness (1 us slope against 10 us slope) | 0.5 | 0.92 to 1.05 | 0.96 to 1.18 | 0.18 to 0.43 | startup | pending |
-| Restart: ready time / peak / input current | 150 us / 1.32 V / 150 mA | 129.7 to 180 / 1.219 / 114 | 129.7 to 152 / 1.213 / 93 | 129.7 to 200 / 1.216 / 86 | restart, 128 to 159 | peak and input met; time pending |
-| Settled short through 0.1 Ohm | 55 to 130 mA | 104.5 | 103.1 | 91.4 | short_circuit, 18 to 50 | met |
-| Trim step over -40 to 125 C | 1.2 to 2.0 mV | 1.45 to 1.52 | 1.58 to 1.66 | 1.32 to 1.38 | trim_step, 1 to 3 | met |
-| Trim step drift | 7 % | 3.0 | 3.2 | 3.1 | trim_step | met |
-| Comparator decision from the opposite state | 1 us | 0.11 | 0.06 | 0.17 | comparator, about 45 | met (A1 and DAC extracted) |
-| A2 current at 25 mV | 10 uA | 18.1 | 21.6 | 11.8 | a2_drive, 6 to 10 | met |
-| Logic bench failures, unknown outputs after reset | 0 | 0, 0 | | | logic_bench, logic_reset | met |
-| Worst shifter delay | 50 ns | 5.2 | 10.3 | 4.8 | shifters, 72 to 76 | met |
+| Row | Limit | Worst (where) | Range | State |
+|---|---|---|---|---|
+| Excursion, load rising | 50 mV | 28.5 mV (fast, 2.0 V) | 18.6 to 28.5 | met (30 mV stretch met) |
+| Excursion, load falling | 50 mV | 34.9 mV (fast, 2.0 V) | 16.8 to 34.9 | met (30 mV stretch missed at fast) |
+| Phase margin, 0.1 and 20 mA | 45 deg | 54.8 deg (slow, 20 mA) | 54.8 to 80.6 | met |
+| Phase margin, FAST and BLEED high, 4.6 to 44.5 mA | 45 deg | 54.2 deg (slow, 44.5 mA) | 54.2 to 80.6 | met |
+| PSRR at 10 kHz, 10 mA, 2.0 V | 40 dB | 49.9 dB (fast) | 49.9 to 52.3 | met |
+| Output noise 10 Hz to 100 kHz | 60 uV | 24.3 uV (typ, 20 mA) | 18.7 to 24.3 | met (stretch, .noise estimate) |
+| A1 output current at 0.1 mA, -40 / 125 C | 1 to 8 uA | 2.40 uA (fast, 125 C) | 2.40 to 3.40 | met |
+| Quiescent current at 0.1 mA (typ) | 50 uA | 35.9 uA | | met |
+| VOUT less VFILT when FAST falls | 1 mV | 0.03 mV (slow, 20 mA) | 0.002 to 0.03 | met |
+| Output error after calibration, every corner | 8 mV | 2.03 mV (fast) | 0.87 to 2.03 | met |
+| Output error, typ process, 2.0 / 3.6 V, -40 / 125 C | 8 mV | 1.81 mV (125 C, 3.6 V) | 0.80 to 1.81 | met |
+| Output error under mismatch, 6 samples a corner | 8 mV | 3.25 mV (fast) where read | 0.71 to 3.25 | pending: one run gives no DC reading |
+| Start-up ready time, 0.1 / 20 mA | 150 us | 143.7 us | 143.7 at all 6 | met |
+| Start-up peak | 1.32 V | 1.224 V (typ, 0.1 mA) | 1.212 to 1.224 | met |
+| Start-up peak input current | 150 mA | 58.5 mA (fast, 20 mA) | 42.2 to 58.5 | met |
+| Kick on SS or FB when CAL falls | 5 mV | 4.14 mV (slow, 20 mA) | 3.15 to 4.14 | met |
+| Ramp smoothness (1 us slope against 10 us slope) | 0.5 | 0.177 (fast, 0.1 mA) | 0.067 to 0.177 | met |
+| Restart ready time / peak | 150 us / 1.32 V | 143.7 us / 1.221 V | 143.7 at all 18 / 1.210 to 1.221 | met |
+| Restart peak input current | 150 mA | 80.5 mA (typ, 20 mA, from 1.19 V) | 25.7 to 80.5 | met |
+| Restart kick on SS or FB | 5 mV | 9.55 mV (typ, 0.1 mA, from 1.19 V) | 1.92 to 9.55 | pending |
+| Restart ramp smoothness | 0.5 | 0.231 (fast, 0.1 mA, from 0.6 V) | 0.067 to 0.231 | met |
+| Settled short through 0.1 Ohm | 55 to 130 mA | 91.4 (fast) / 104.5 (typ) mA | 91.4 to 104.5 | met |
+| Comparator decision from the opposite state | 1 us | 0.212 us (fast) | 0.074 to 0.212 | met |
+| Worst shifter delay | 50 ns | 10.3 ns (slow) | 4.8 to 10.3 | met |
+| Comparator offset shift from CAL to run | 0.75 mV | 0.168 mV (slow) | 0.073 to 0.168 | met |
+| Trim step over -40 to 125 C | 1.2 to 2.0 mV | 1.318 (fast) / 1.658 (slow) mV | 1.318 to 1.658 | met |
+| Trim step drift | 7 % | 3.12 % (slow) | 2.85 to 3.12 | met |
+| A2 current at 25 mV | 10 uA | 11.8 uA (fast) | 11.8 to 21.6 | met |
+| Logic bench failures, unknown outputs after reset | 0 | 0, 0 | | met |
 
-The pre-trim error (a stretch row) reads 1.0 to 3.9 mV where the run gave a reading. The drawn blocks' own
-rows come from their extracted layouts in their own configurations:
+The pre-trim error (a stretch row) is not measured, for the same run without a DC reading. The drawn
+blocks' own rows come from their extracted layouts in their own configurations (the same run):
 
 | Block | Row | typ | slow | fast | Area | MIM |
 |---|---|---|---|---|---|---|

@@ -7,5 +7,5 @@ with schematic or extracted cells as that configuration lists them.
 
 | Point | Figures |
 |---|---|
-| typ iload=0.0001 | vout_end_v=1.2016, vout_low_v=1.2016, vout_high_v=1.2016, done_end=5.9158e-08, fast_end=1.2, bleed_end=1.2, cal_end=7.2721e-08 |
-| typ iload=0.02 | vout_end_v=1.2003, vout_low_v=1.2003, vout_high_v=1.2003, done_end=5.9158e-08, fast_end=1.2, bleed_end=1.2, cal_end=7.2721e-08 |
+| typ iload=0.0001 | vout_end_v=1.2021, vout_low_v=1.2021, vout_high_v=1.2021, done_end=5.9158e-08, fast_end=1.2, bleed_end=1.2, cal_end=7.2721e-08 |
+| typ iload=0.02 | vout_end_v=1.2007, vout_low_v=1.2007, vout_high_v=1.2007, done_end=5.9158e-08, fast_end=1.2, bleed_end=1.2, cal_end=7.2721e-08 |
