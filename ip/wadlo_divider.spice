@@ -18,9 +18,10 @@ XCFB FB VSS cparasitic c=50f
 
 * capacitors across both arms, 8.4 pF each
 * When CAL falls A1's FB gate, held at VREF, is switched onto FB and brings its charge with it.
-* On FB's own 0.15 pF that kicked FB by 0.2 V; on 13 pF it was 5.5 mV at the slow corner with A1
-* extracted. Equal capacitors on equal arms keep FB at VOUT / 2 at every frequency, so the loop is
-* unchanged; 10 pF across the upper arm alone stopped stability_ramp's operating point at 44.5 mA.
+* On FB's own 0.15 pF that kicked FB by 0.2 V; with A1 extracted, 13 pF left 5.5 mV at the slow
+* corner and 16.9 pF leaves 3.1 to 4.1 mV. Equal capacitors on equal arms keep FB at VOUT / 2 at
+* every frequency, so the loop is unchanged; 10 pF across the upper arm alone stopped
+* stability_ramp's operating point at 44.5 mA.
 XCU TOP FB cap_cmim w=75u l=75u
 XCL FB VSS cap_cmim w=75u l=75u
 .ends wadlo_divider
