@@ -153,4 +153,9 @@ without a dip, A1's output current 10 to 15 uA through the ramp and the input cu
 118 us, which brings it down by about 18 mV to 1.206 V; FAST's edge then moves it by under 0.5 mV.
 
 The restart's kick is not the FB gate's charge: it is 1.9 to 9.6 mV in the sign-off run, and largest
-from a charged output, where the FB gate moves least. It is still open.
+from a charged output, where the FB gate moves least. Scratch copies of the restart deck from 1.19 V at
+0.1 mA (typ and fast, GATE, TN, TP and the drive node saved) show VOUT near 1.0 V through CAL, and at the
+release a dip of GATE and a spike of input current to about 24 mA (typ) within a microsecond, as the pass
+gate's pull-up hands over to A1. That hand-over, moving VOUT and with it FB, is the likely cause. It is
+still open. The regulation deck at typ and fast (scratch copy, the whole transient saved) shows the same
+ramp as the startup deck and DONE at 148 us.
