@@ -78,7 +78,7 @@ run_clock_stopped: setup rtl layout
 run_trim_temperature: setup rtl layout
 	$(PYTHON) scripts/record_run.py doc/trim_temperature.md "Trim code across temperature" \
 	  "Each run calibrates at its own temperature; cold_mv and hot_mv are the output error at DC with that code at -40 and 125 C." \
-	  -- signoff sim signoff/wadlo.toml regulation --corner typ --samples 0 --at temp=-40,125 --at vdd=3.3
+	  -- signoff sim signoff/runs/wadlo.toml regulation_temperature --corner typ --samples 0 --at temp=-40,125 --at vdd=3.3
 
 gmid: setup
 	$(PYTHON) scripts/gmid.py --out build/gmid

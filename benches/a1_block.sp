@@ -43,7 +43,10 @@ XMCN 0 cmp 0 0 sg13_hv_nmos w=1u l=0.45u ng=1
 XMCP vin cmp vin vin sg13_hv_pmos w=2u l=0.4u ng=1
 
 * servo: pass-device stand-in, its load, and the slow RC into INP
-XMSV sense out vin vin sg13_hv_pmos w=4u l=0.4u ng=1
+* stand-in 2/1 um: it needs 0.8 V or more of VSG for the load's 5 uA at every corner. A 4/0.4 um
+* stand-in carried that at fast, hot and 2.0 V with OUT at VIN less I_GB R_G, its highest level,
+* so the servo had no solution and A1 sat cut off (-67 dB).
+XMSV sense out vin vin sg13_hv_pmos w=2u l=1u ng=1
 XRSV sense 0 0 rppd w=1u l=385u b=0
 XRFB sense inp 0 rhigh w=0.5u l=2720u b=0
 XCFB inp 0 cap_cmim w=73u l=73u

@@ -19,6 +19,8 @@ set num_threads=1
 optran 1 1 1 1u 1m 0
 set filetype=ascii
 save v(vout) i(VSENSE)
+* transient at ngspice's default reltol (note on simulation time); the AC benches keep 1e-4
+option reltol=1e-3
 tran 20n 420u 0 20n
 write load_step.raw v(vout) i(VSENSE)
 .endc

@@ -14,15 +14,16 @@ too small' in one sample. The logic's bridges and state machine are taken out an
 inputs held low, because with them in some samples stopped on 'too many analog/event-driven solution
 alternations'; the cells stay, so the devices are the same. The first operating point's transient
 fallback tries three steps in turn at the run's temperature, each run stopped after four minutes. A
-temperature other than the run's tries the first step only and gives only the records cold_mv and
-hot_mv; where it has no reading, the log says so and the record is left out.
+temperature other than the run's is read only with --temperatures (the trim-temperature record, outside
+CI), tries the first step only and gives only the records cold_mv and hot_mv; where it has no reading,
+the log says so and the record is left out.
 
 | figure | TRIM | temperature |
 |---|---|---|
 | error_mv | code found | the run's |
 | pretrim_mv | 10000 | the run's |
-| cold_mv | code found | -40 C |
-| hot_mv | code found | 125 C |
+| cold_mv | code found | -40 C, with --temperatures |
+| hot_mv | code found | 125 C, with --temperatures |
 
 Each figure is the larger of |VOUT - 1.2 V| at the two loads, in mV."""
 
@@ -197,7 +198,11 @@ def dc_reading(folder, run_deck, code, supply, rail, temp, state, steps=FALLBACK
     raise RuntimeError(f"no DC reading at {temp:g} C at any fallback step: {problem}")
 
 
-def main():
+def main(argv=None):
+    argv = sys.argv if argv is None else argv
+    records = argv[1:] == ["--temperatures"]
+    if argv[1:] and not records:
+        raise ValueError(f"unknown arguments {argv[1:]}; the only one is --temperatures")
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     run_log = (folder / "run.log").read_text(errors="replace")
     code = printed(run_log, "trim_code")
@@ -210,8 +215,8 @@ def main():
         raise ValueError("run.sp has no .temp line")
     run_temp = float(temp_line.group(1))
     by_temp = {run_temp: dc_reading(folder, run_deck, code, supply, rail, run_temp, state)}
-    # the other temperatures only give the records cold_mv and hot_mv
-    for temp in (-40.0, 125.0):
+    # the other temperatures only give the records cold_mv and hot_mv, with --temperatures
+    for temp in (-40.0, 125.0) if records else ():
         if temp not in by_temp:
             try:
                 by_temp[temp] = dc_reading(folder, run_deck, code, supply, rail, temp, state, FALLBACK_STEPS[:1])

@@ -229,3 +229,20 @@ row is on the pending list.
      - The switch is 240/0.4 um, so the SS side keeps 91 % of its W/L. See the note on the soft-start
        ramp, round 6.
      - startup_ramp and restart_ramp
+   * - R35
+     - The soft start's bleed switch turns 4.7 mA on within a nanosecond when BLEED rises at the
+       release. From a charged output the step rings VOUT against the 1 nH bond wire, 20 mV at about
+       2 GHz, and FB follows through the divider's capacitors: a release kick of up to 10 mV.
+     - moderate
+     - A 130 kOhm rhigh resistor in the bleed switch's gate stretches each edge to 60 or 70 ns. The
+       restart bench now starts VOUT at its stated level; it had released it some 0.19 V short. See the
+       note on the soft-start ramp, round 7.
+     - restart_release at every corner, load and start level
+   * - R36
+     - With VOUT pulled well below its level in run mode, VFILT lags VOUT through the filter's
+       1.2 to 1.7 ms, and A2, seeing VOUT above VFILT, holds GATE up against A1: at fast sample 4,
+       125 C, VOUT stayed near 0.45 V and rose by only 20 mV in 400 us. A DC reading that falls back to
+       the transient operating point lands in this slow recovery.
+     - moderate
+     - None yet. Recovery from a short or an overload is not simulated by any bench.
+     - scratch copy of the regulation bench's DC deck (fast sample 4, 125 C) run as a 400 us transient

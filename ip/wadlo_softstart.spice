@@ -24,7 +24,10 @@ XSF SS CAL FB VSS sg13_hv_nmos w=1u l=0.45u ng=1
 * At 2 mA the pass device still had to shed 20 mA at arrival and VOUT overshot by 50 mV.
 * 4.5 mA matches the gate feed-forward in wadlo_pass (the R_G current step from 0.1 to 5 mA).
 XRB VOUT BL VSS rppd w=20u l=18u
-XMB BL BLEED VSS VSS sg13_hv_nmos w=100u l=0.45u ng=10
+XMB BL BG VSS VSS sg13_hv_nmos w=100u l=0.45u ng=10
+* gate resistor, about 130 kOhm: the switch's gate charge stretches each edge to 60 or 70 ns
+* Switched in one nanosecond, the bleed current rang VOUT against the bond wire by 20 mV.
+XRBG BLEED BG VSS rhigh w=0.5u l=40u b=0
 
 * SS wire to A1
 XCW SS VSS cparasitic c=20f

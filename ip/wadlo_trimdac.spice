@@ -21,7 +21,8 @@ XMRT rtail IREF VIN VIN sg13_hv_pmos w=2u l=4u ng=2
 * ramp tail, 15 times the replica's
 * A1's tail rises sixteenfold while CAL is low and FAST high. The replica's tail follows in the
 * same ratio, so the unit current keeps pace with gm1 and the step in mV holds in both states.
-XMRX rtail ramp_bias VIN VIN sg13_hv_pmos w=30u l=4u ng=30
+* Ten-micron fingers, as in A1's ramp tail: the extraction makes each finger a device.
+XMRX rtail ramp_bias VIN VIN sg13_hv_pmos w=30u l=4u ng=3
 XRBC IREF CAL ramp_mid VIN sg13_hv_pmos w=1u l=0.4u ng=1
 XRBF ramp_mid FASTB ramp_bias VIN sg13_hv_pmos w=1u l=0.4u ng=1
 XRUC ramp_bias CALB VIN VIN sg13_hv_pmos w=1u l=0.4u ng=1

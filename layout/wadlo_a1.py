@@ -148,8 +148,8 @@ class UnitRow(Row):
 # empty place beside them, and the reset gates CRST and CRSTB take the outermost tracks, with the
 # quiet tracks of the other nets between them and TN or decide.
 pair_lower, pair_upper = common_centroid(["XM1", "XM2", "XMS"])
-ramp_tail = mos("XMTX", parts=4)
-trip_feed = mos("XTF", parts=2)
+ramp_tail = mos("XMTX", parts=1)
+trip_feed = mos("XTF", parts=1)
 NMOS_LEAD = {"above": ["TN", "", "decide", "", "decide_b", ""], "below": ["TN", "", "decide", "", "decide_b", ""]}
 nmos = UnitRow("nmos", cells("XMNB", "XM6R", "XM6", "XSPN", "XSH", "XPRN") + interdigitated("XM3", "XM4")
                + cells("XS1N", "XCRN", "XM7", "XM7D", "XDRN", "XCIN", "XCON"), "VSS", lead=NMOS_LEAD)
@@ -166,9 +166,8 @@ rows = [
     UnitRow("switches", cells("XMT", "XMPB", "XMNF", "XMHF", "XSSW", "XMHS", "XRBC", "XRBF",
                               "XRUC", "XRUF", "XTS", "XPRP"),
             "VIN", ["above"]),
-    *[UnitRow(f"ramp tail {index + 1}", [part], "VIN", ["above"]) for index, part in enumerate(ramp_tail)],
-    UnitRow("trip feed left", trip_feed[:1], "VIN", ["above"]),
-    UnitRow("trip feed right", trip_feed[1:], "VIN", ["above"]),
+    UnitRow("ramp tail", ramp_tail, "VIN", ["above"]),
+    UnitRow("trip feed", trip_feed, "VIN", ["above"]),
 ]
 resistors = UnitRow("resistors", cells("XRS7A", "XRS7B", "XRS7C", "XRS7D", "XRS6", "XRS6R", "XRH", "XRZ"))
 missing = set(DEVICES) - set(placed) - {name for name, device in DEVICES.items() if device[1] == "cap_cmim"}

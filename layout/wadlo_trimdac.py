@@ -70,13 +70,13 @@ rows.append(pair)
 floor = pair.top + pair.reach("above")
 
 # bias mirror at 1 um fingers and L = 4 um: the reference XMPB between the fixed-voltage source
-# XMVF and the replica's tail XMRT, then the ramp tail XMRX, a dummy at each end
+# XMVF and the replica's tail XMRT, then the ramp tail XMRX at 10 um fingers, a dummy at each end
 bias_dummy = ("pmosHV", 1.0, 4.0, 1, "VIN", "VIN", "VIN")
 bias = Row(block, "bias", ["VIN", "IREF", "top", "rtail"], ["IREF", "ramp_bias", "VIN"], {"above": "VIN"})
 bias.stack(floor)
 bias.place([bias_dummy, ("pmosHV", 1.0, 4.0, 2, "IREF", "VIN", "top"),
              ("pmosHV", 1.0, 4.0, 8, "IREF", "VIN", "IREF"), ("pmosHV", 1.0, 4.0, 2, "IREF", "VIN", "rtail"),
-             ("pmosHV", 1.0, 4.0, 30, "ramp_bias", "VIN", "rtail"), bias_dummy])
+             ("pmosHV", 10.0, 4.0, 3, "ramp_bias", "VIN", "rtail"), bias_dummy])
 rows.append(bias)
 
 left_edge, right_edge = 0.0, max(row.x for row in rows) + 0.5

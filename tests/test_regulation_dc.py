@@ -170,3 +170,8 @@ def test_dc_reading_fails_when_every_step_runs_too_long(tmp_path, monkeypatch):
     with pytest.raises(RuntimeError, match="ran past"):
         regulation_dc.dc_reading(tmp_path, DECK, 1, 3.3, 1.2, 27.0, STATE, ("5u", "2u"))
     assert sorted(path.name for path in tmp_path.iterdir()) == ["dc_27_2u.sp", "dc_27_5u.sp"]
+
+
+def test_unknown_argument_fails():
+    with pytest.raises(ValueError, match="--temperatures"):
+        regulation_dc.main(["regulation_dc.py", "--temperature"])

@@ -1,6 +1,6 @@
 # A1 layout
 
-A1 is drawn by a short gdstk script that reads every size from the schematic, so a changed width, length, finger count or resistor line is picked up by the next build. The transistors sit in rows right-aligned to a channel of Metal3 columns, one column a net. The NMOS row holds the load mirror (XM3 and XM4 interdigitated A B B A between dummies) with the output device, its trip replica and the switches. Above it the input pair XM1, XM2 and the SS device XMS form a two-dimensional common centroid of single 15 um fingers in two rows, the upper row the mirror image of the lower, with a dummy at each end. The bias mirrors and switches follow, then the ramp tail and the trip feed, each split over two rows. The resistors lie above the rows and C1 above them.
+A1 is drawn by a short gdstk script that reads every size from the schematic, so a changed width, length, finger count or resistor line is picked up by the next build. The transistors sit in rows right-aligned to a channel of Metal3 columns, one column a net. The NMOS row holds the load mirror (XM3 and XM4 interdigitated A B B A between dummies) with the output device, its trip replica and the switches. Above it the input pair XM1, XM2 and the SS device XMS form a two-dimensional common centroid of single 15 um fingers in two rows, the upper row the mirror image of the lower, with a dummy at each end. The bias mirrors and switches follow, then the ramp tail and the trip feed, each in a row of 10 um fingers. The resistors lie above the rows and C1 above them.
 
 C1 is thirteen cmim of 71.6 by 71.6 um (66,645 um2 of MIM) in an array three wide. The top plates are joined by TopMetal1 bridges and taken down to the hold column through a via stack below the array, and the bottom plates are joined by Metal5 bridges and taken down to VSS in the same way. Both via stacks sit 3 um below the plates, so the hold stack's Metal5 pad keeps the wide-metal space to the bottom plates.
 
@@ -45,7 +45,8 @@ and decide_b take the nearest tracks with empty places beside them, and CRST and
 extraction gives TN 34 fF, decide 15 fF, and CRST 0.05 fF to TN. The figures and the reason are in the note
 on the comparator on the extracted A1 and trim DAC. With the ramp tail at sixteen times A1's tail, drawn in four
 rows of 30 fingers, the SS switch at 240 um in 24 fingers and the half-step switch on the FB gate's side,
-the block is 134,900 um2 (`signoff run signoff/wadlo_a1.toml`). Where a wider row moves the channel's hold or
+the block was 134,900 um2. The ramp tail and the trip feed are now 12 fingers of 10 um each, one row each
+(note on simulation time), and the block is 132,600 um2 (`signoff run signoff/wadlo_a1.toml`). Where a wider row moves the channel's hold or
 VSS column under a gap between C1's plates, the array starts as little left of the rows as puts both under a
 plate.
 

@@ -46,3 +46,13 @@ run (`signoff sim signoff/wadlo.toml regulation --corner typ`, before the start-
 sample 2, which had failed, and left sample 6 without an operating point: every fallback step ends in
 'timestep too small', and neither a 2000-iteration limit nor the plain Newton step before gmin stepping
 changed that. The accuracy row stays pending.
+
+Those false solutions are not DC solutions at all. In scratch copies of fast sample 4's DC deck at 125 C
+(with A1 and the DAC extracted, before their 10 um fingers), printing every node of the sweep showed Newton
+failing at the first point (0.1 mA) and at the last (20 mA), and each time ngspice fell back to its
+transient operating point, whose end it takes as it is. That end was VOUT 0.452 V at 0.1 mA and 0.434 V at
+20 mA after 1 ms, with VFILT 0.14 V below VOUT and A2 holding GATE at 2.8 to 3.3 V against A1; the points
+between, reached by Newton from their neighbours, read 1.197 to 1.199 V. Run on as a 400 us transient,
+the 0.45 V state rose by only 20 mV (design review R36). With a 10 ms fallback the two points read 1.039 and
+0.936 V, still on their way, and a sweep in steps of 0.2 mA fell back at nearly every point. The accuracy
+row stays pending.

@@ -152,10 +152,30 @@ without a dip, A1's output current 10 to 15 uA through the ramp and the input cu
 0.1 mA VOUT overshoots the arrival to 1.224 V (typ) and stays above the 1 % band until BLEED falls at
 118 us, which brings it down by about 18 mV to 1.206 V; FAST's edge then moves it by under 0.5 mV.
 
-The restart's kick is not the FB gate's charge: it is 1.9 to 9.6 mV in the sign-off run, and largest
+The restart's kick was not the FB gate's charge: it was 1.9 to 9.6 mV in the sign-off run, and largest
 from a charged output, where the FB gate moves least. Scratch copies of the restart deck from 1.19 V at
-0.1 mA (typ and fast, GATE, TN, TP and the drive node saved) show VOUT near 1.0 V through CAL, and at the
-release a dip of GATE and a spike of input current to about 24 mA (typ) within a microsecond, as the pass
-gate's pull-up hands over to A1. That hand-over, moving VOUT and with it FB, is the likely cause. It is
-still open. The regulation deck at typ and fast (scratch copy, the whole transient saved) shows the same
+0.1 mA (typ and fast, GATE, TN, TP and the drive node saved) showed VOUT near 1.0 V through CAL, and at the
+release a dip of GATE and a spike of input current to about 24 mA (typ) within a microsecond.
+
+## Round 7: the restart's release kick
+
+Two faults, one in the bench and one in the circuit:
+
+1. **The start level.** The restart bench held VOUT through 1 Ohm, a 1 us time constant with 1 uF, at a
+   level that rose until 3 us, and let go at 3.5 us: VOUT started 0.19 V short of 1.19 V, near 1.0 V.
+   The hold is now 0.1 Ohm, its level complete at 2 us (still slower than VIN), and VOUT starts at its
+   level.
+2. **The bleed's edge.** With VOUT at its true 1.19 V the kick was still 10.0 mV (typ) and 9.5 mV (fast).
+   A scratch copy with an ammeter in each block's VOUT pin (typ, 1.19 V, 0.1 mA) showed the soft start's
+   bleed current step from 0 to 4.7 mA within a nanosecond when BLEED rose at the release. The step rang
+   VOUT against the 1 nH bond wire, 20 mV at about 2 GHz for 5 ns, and FB followed through the divider's
+   capacitors. From 0 V the bleed carries nothing at the release, which is why the start-up's kick was
+   small. A 130 kOhm rhigh resistor now feeds the bleed switch's gate, so each of its edges takes some
+   60 to 70 ns: the kick fell to 2.6 mV (typ) and 3.2 mV (fast) in the same copies.
+
+`signoff sim signoff/wadlo.toml restart` with both changes (A1, the DAC, A2, the filter and the shifters
+extracted) meets every restart row at typ, slow and fast: release kick 1.4 to 4.0 mV (worst at slow,
+20 mA, from 0.6 V), ready 143.72 us, peak output at most 1.217 V, peak input current at most 92.9 mA (typ,
+20 mA, from 1.19 V, where the output has run down during calibration) and ramp_slope_error at most 0.26
+from 0.6 V. The regulation deck at typ and fast (scratch copy, the whole transient saved) shows the same
 ramp as the startup deck and DONE at 148 us.

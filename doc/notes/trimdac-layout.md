@@ -53,5 +53,5 @@ A switch that is on ties its bit's source node to TP or TN, so the source nodes'
 stage. Their columns now stand between the array and the switches, and their tracks stand two empty places
 apart, so s3 and s4 carry 42 and 49 fF (from 162 and 160 fF). The unit gate's column stands left of the
 array, which takes the bit lines' coupling to the unit gate from 6 fF each to below 0.01 fF. TN carries
-15 fF and TP 15 fF. The block was 21,753 um2; with the ramp tail at 30 fingers in the bias row it is 29,429 um2.
+15 fF and TP 15 fF. The block was 21,753 um2; with the ramp tail at 30 fingers of 1 um in the bias row it was 29,429 um2, and with 3 fingers of 10 um it is 23,298 um2.
 See the note on the comparator on the extracted A1 and trim DAC.
