@@ -7,28 +7,28 @@ The sign-off corners pair slow transistors with the low supply and cold, and fas
 | slow_cold_3v6 | ss | 3.6 V | -40 C | bcs | 1.08 V |
 | fast_hot_2v0 | ff | 2.0 V | 125 C | wcs | 1.32 V |
 
-The figures below come from one crossings run (`make crossings`) at revision 5a96f4b with uncommitted changes, which calls `signoff sim` on each bench at each crossing, and at typ as well where a crossing missed or failed. Drawn blocks are simulated from their extracted layout (Magic, capacitance only) and the rest from the schematic, as listed for each bench. Row is the sign-off row that the figure would be judged against, and Status is signoff's verdict at that point. The output level rows are this run's own, the start-up band of 1 % held at the stability points, because a phase margin taken where the loop has run out of drive says nothing. These runs are outside CI and gate nothing.
+The figures below come from one crossings run (`make crossings`) at revision d7f9d43 with the changes committed as 51e7b6b, which calls `signoff sim` on each bench at each crossing, and at typ as well where a crossing missed or failed. Drawn blocks are simulated from their extracted layout (Magic, capacitance only) and the rest from the schematic, as listed for each bench. Row is the sign-off row that the figure would be judged against, and Status is signoff's verdict at that point. The output level rows are this run's own, the start-up band of 1 % held at the stability points, because a phase margin taken where the loop has run out of drive says nothing. These runs are outside CI and gate nothing.
 
 | Bench | Corner | Point | Figure | Value | Row | Bound | Status |
 |---|---|---|---|---|---|---|---|
 | trim_step | slow_cold_3v6 |  | step_min_mv | 1.315 |  |  |  |
 | trim_step | slow_cold_3v6 |  | step_max_mv | 1.371 |  |  |  |
-| trim_step | slow_cold_3v6 |  | drift_pct | 2.847 |  |  |  |
+| trim_step | slow_cold_3v6 |  | drift_pct | 2.848 |  |  |  |
 | trim_step | fast_hot_2v0 |  | step_min_mv | 1.593 |  |  |  |
 | trim_step | fast_hot_2v0 |  | step_max_mv | 1.669 |  |  |  |
-| trim_step | fast_hot_2v0 |  | drift_pct | 3.147 |  |  |  |
+| trim_step | fast_hot_2v0 |  | drift_pct | 3.148 |  |  |  |
 | comparator | slow_cold_3v6 |  | crst_edge | 4.003e-06 |  |  |  |
-| comparator | slow_cold_3v6 |  | cmp_edge | 3.006e-06 to 4.116e-06 |  |  |  |
-| comparator | slow_cold_3v6 |  | cmp_at_sample | -8.431e-07 to 3.6 |  |  |  |
+| comparator | slow_cold_3v6 |  | cmp_edge | 3.006e-06 to 4.066e-06 |  |  |  |
+| comparator | slow_cold_3v6 |  | cmp_at_sample | -1.302e-06 to 3.6 |  |  |  |
 | comparator | slow_cold_3v6 |  | cmp_at_start | 4.63e-12 to 3.6 |  |  |  |
-| comparator | slow_cold_3v6 |  | decide_us | 0.1132 |  |  |  |
-| comparator | slow_cold_3v6 |  | shift_mv | 0.1435 |  |  |  |
+| comparator | slow_cold_3v6 |  | decide_us | 0.06258 |  |  |  |
+| comparator | slow_cold_3v6 |  | shift_mv | 0.1584 |  |  |  |
 | comparator | fast_hot_2v0 |  | crst_edge | 4.003e-06 |  |  |  |
-| comparator | fast_hot_2v0 |  | cmp_edge | 3.014e-06 to 4.151e-06 |  |  |  |
-| comparator | fast_hot_2v0 |  | cmp_at_sample | 5.234e-07 to 2 |  |  |  |
+| comparator | fast_hot_2v0 |  | cmp_edge | 3.014e-06 to 4.093e-06 |  |  |  |
+| comparator | fast_hot_2v0 |  | cmp_at_sample | -4.61e-07 to 2 |  |  |  |
 | comparator | fast_hot_2v0 |  | cmp_at_start | 8.165e-07 to 2 |  |  |  |
-| comparator | fast_hot_2v0 |  | decide_us | 0.1476 |  |  |  |
-| comparator | fast_hot_2v0 |  | shift_mv | 0.3032 |  |  |  |
+| comparator | fast_hot_2v0 |  | decide_us | 0.08921 |  |  |  |
+| comparator | fast_hot_2v0 |  | shift_mv | 0.2955 |  |  |  |
 | a2_drive | slow_cold_3v6 |  | iq0 | 2.16e-07 |  |  |  |
 | a2_drive | slow_cold_3v6 |  | isup | 8.297e-06 |  |  |  |
 | a2_drive | slow_cold_3v6 |  | ipos2 | 7.767e-07 |  |  |  |
@@ -99,20 +99,17 @@ The figures below come from one crossings run (`make crossings`) at revision 5a9
 | lsdn_block | fast_hot_2v0 |  | rise_delay | 2.303e-10 |  |  |  |
 | lsdn_block | fast_hot_2v0 |  | fall_delay | 4.87e-10 |  |  |  |
 | lsdn_block | fast_hot_2v0 |  | delay_ns | 0.487 | lsdn_block_delay | at most 10 ns | met on the schematic |
-| a1_block | slow_cold_3v6 |  | ia1_ua | 12.81 |  |  |  |
-| a1_block | slow_cold_3v6 |  | vout_v | 2.716 |  |  |  |
-| a1_block | slow_cold_3v6 |  | gain_db | 56.02 | a1_block_gain | at least 38 dB | met |
-| a1_block | fast_hot_2v0 |  | ia1_ua | 0.0008828 |  |  |  |
-| a1_block | fast_hot_2v0 |  | vout_v | 1.406 |  |  |  |
-| a1_block | fast_hot_2v0 |  | gain_db | -66.65 | a1_block_gain | at least 38 dB | missed |
-| a1_block | typ |  | ia1_ua | 6.027 |  |  |  |
-| a1_block | typ |  | vout_v | 2.546 |  |  |  |
-| a1_block | typ |  | gain_db | 52.05 | a1_block_gain | at least 38 dB | met |
+| a1_block | slow_cold_3v6 |  | ia1_ua | 22.49 |  |  |  |
+| a1_block | slow_cold_3v6 |  | vout_v | 2.423 |  |  |  |
+| a1_block | slow_cold_3v6 |  | gain_db | 56.81 | a1_block_gain | at least 38 dB | met |
+| a1_block | fast_hot_2v0 |  | ia1_ua | 9.269 |  |  |  |
+| a1_block | fast_hot_2v0 |  | vout_v | 1.054 |  |  |  |
+| a1_block | fast_hot_2v0 |  | gain_db | 53.57 | a1_block_gain | at least 38 dB | met |
 | trimdac_block | slow_cold_3v6 |  | unit_na | 10.77 |  |  |  |
 | trimdac_block | slow_cold_3v6 |  | step_min_na | 10.77 | trimdac_step | at least 5, at most 20 nA | met |
 | trimdac_block | slow_cold_3v6 |  | step_max_na | 10.77 |  |  |  |
 | trimdac_block | fast_hot_2v0 |  | unit_na | 8.261 |  |  |  |
-| trimdac_block | fast_hot_2v0 |  | step_min_na | 8.259 | trimdac_step | at least 5, at most 20 nA | met |
+| trimdac_block | fast_hot_2v0 |  | step_min_na | 8.258 | trimdac_step | at least 5, at most 20 nA | met |
 | trimdac_block | fast_hot_2v0 |  | step_max_na | 8.262 |  |  |  |
 | stability | slow_cold_3v6 | iload=0.0001 | ia1_ua | 2.561 |  |  |  |
 | stability | slow_cold_3v6 | iload=0.0001 | vout_v | 1.201 |  |  |  |
@@ -122,7 +119,7 @@ The figures below come from one crossings run (`make crossings`) at revision 5a9
 | stability | slow_cold_3v6 | iload=0.0001 | unity_khz | 5.623 |  |  |  |
 | stability | slow_cold_3v6 | iload=0.02 | ia1_ua | 12.36 |  |  |  |
 | stability | slow_cold_3v6 | iload=0.02 | vout_v | 1.199 |  |  |  |
-| stability | slow_cold_3v6 | iload=0.02 | pm_deg | 62.11 |  |  |  |
+| stability | slow_cold_3v6 | iload=0.02 | pm_deg | 62.12 |  |  |  |
 | stability | slow_cold_3v6 | iload=0.02 | gain_margin_db | 19.52 |  |  |  |
 | stability | slow_cold_3v6 | iload=0.02 | unity_crossings | 1 |  |  |  |
 | stability | slow_cold_3v6 | iload=0.02 | unity_khz | 199.5 |  |  |  |
@@ -135,10 +132,10 @@ The figures below come from one crossings run (`make crossings`) at revision 5a9
 | stability | slow_cold_3v6 | iload=0.0001 temp=125 | ia1_ua | 2.449 |  |  |  |
 | stability | slow_cold_3v6 | iload=0.0001 temp=125 | vout_v | 1.201 |  |  |  |
 | stability | slow_cold_3v6 | iload=0.0001 temp=125 | pm_deg | 70.88 |  |  |  |
-| stability | slow_cold_3v6 | iload=0.0001 temp=125 | gain_margin_db | 60.22 |  |  |  |
+| stability | slow_cold_3v6 | iload=0.0001 temp=125 | gain_margin_db | 60.21 |  |  |  |
 | stability | slow_cold_3v6 | iload=0.0001 temp=125 | unity_crossings | 1 |  |  |  |
 | stability | slow_cold_3v6 | iload=0.0001 temp=125 | unity_khz | 2.239 |  |  |  |
-| stability | fast_hot_2v0 | iload=0.0001 | ia1_ua | 3.04 |  |  |  |
+| stability | fast_hot_2v0 | iload=0.0001 | ia1_ua | 3.041 |  |  |  |
 | stability | fast_hot_2v0 | iload=0.0001 | vout_v | 1.201 |  |  |  |
 | stability | fast_hot_2v0 | iload=0.0001 | pm_deg | 74.96 |  |  |  |
 | stability | fast_hot_2v0 | iload=0.0001 | gain_margin_db | 56.76 |  |  |  |
@@ -147,7 +144,7 @@ The figures below come from one crossings run (`make crossings`) at revision 5a9
 | stability | fast_hot_2v0 | iload=0.02 | ia1_ua | 13.14 |  |  |  |
 | stability | fast_hot_2v0 | iload=0.02 | vout_v | 1.198 |  |  |  |
 | stability | fast_hot_2v0 | iload=0.02 | pm_deg | 65.85 |  |  |  |
-| stability | fast_hot_2v0 | iload=0.02 | gain_margin_db | 20.8 |  |  |  |
+| stability | fast_hot_2v0 | iload=0.02 | gain_margin_db | 20.79 |  |  |  |
 | stability | fast_hot_2v0 | iload=0.02 | unity_crossings | 1 |  |  |  |
 | stability | fast_hot_2v0 | iload=0.02 | unity_khz | 125.9 |  |  |  |
 | stability | fast_hot_2v0 | iload=0.0001 temp=-40 | ia1_ua | 3.331 |  |  |  |
@@ -156,7 +153,7 @@ The figures below come from one crossings run (`make crossings`) at revision 5a9
 | stability | fast_hot_2v0 | iload=0.0001 temp=-40 | gain_margin_db | 48.86 |  |  |  |
 | stability | fast_hot_2v0 | iload=0.0001 temp=-40 | unity_crossings | 1 |  |  |  |
 | stability | fast_hot_2v0 | iload=0.0001 temp=-40 | unity_khz | 7.079 |  |  |  |
-| stability | fast_hot_2v0 | iload=0.0001 temp=125 | ia1_ua | 3.04 |  |  |  |
+| stability | fast_hot_2v0 | iload=0.0001 temp=125 | ia1_ua | 3.041 |  |  |  |
 | stability | fast_hot_2v0 | iload=0.0001 temp=125 | vout_v | 1.201 |  |  |  |
 | stability | fast_hot_2v0 | iload=0.0001 temp=125 | pm_deg | 74.96 |  |  |  |
 | stability | fast_hot_2v0 | iload=0.0001 temp=125 | gain_margin_db | 56.76 |  |  |  |
@@ -179,4 +176,4 @@ The figures below come from one crossings run (`make crossings`) at revision 5a9
 
 ## Misses and failures
 
-- Missed: a1_block at fast_hot_2v0: gain_db = -66.65, row a1_block_gain at least 38 dB.
+Every run finished and every row was met.
