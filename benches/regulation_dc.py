@@ -10,7 +10,9 @@ in 20 steps, so that each operating point starts from its neighbour. A jump from
 false solution at 0.67 V; with a node set of VOUT, FB, VFILT and SS alone some mismatch samples stopped
 on one near 0.44 V at every load, and with ten of the loop's nodes two in six samples found no operating
 point at all. A change of code inside one sweep stopped it with 'timestep
-too small' in one sample. The logic's bridges and state machine are taken out and its output cells'
+too small' in one sample. Where Newton fails at a point, ngspice takes the end of its transient fallback
+as that point's solution, which need not be an operating point (0.45 V at 0.1 mA in one sample), so a
+reading more than 100 mV from 1.2 V counts as no reading. The logic's bridges and state machine are taken out and its output cells'
 inputs held low, because with them in some samples stopped on 'too many analog/event-driven solution
 alternations'; the cells stay, so the devices are the same. The first operating point's transient
 fallback tries three steps in turn at the run's temperature, each run stopped after four minutes. A
@@ -43,6 +45,8 @@ NUMBER = r"([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)"
 # the readings, in the order their select lines are printed
 SELECTIONS = (("code", "heavy"), ("code", "light"), ("mid", "light"), ("mid", "heavy"))
 STEPS = 20
+# a reading further than this from 1.2 V is a transient fallback's end, not a regulated output
+BAND_MV = 100
 # transient fallback steps of the first operating point, tried in turn: in one mismatch sample 5 us
 # stopped with 'timestep too small'
 FALLBACK_STEPS = ("5u", "2u", "1u")
@@ -147,11 +151,18 @@ def end_state(path):
 
 
 def readings(dc_log):
-    """VOUT at each selector step from one DC run's log; an error line or a missing step fails."""
+    """VOUT at each selector step from one DC run's log; an error line, a missing step or a reading far
+    from 1.2 V fails."""
     trouble = [line for line in dc_log.splitlines() if "Error" in line or "mismatched XSPICE" in line]
     if trouble:
         raise ValueError(f"the DC run reported: {trouble[0]}")
-    return {selection: printed(dc_log, f"select{index}_v") for index, selection in enumerate(SELECTIONS)}
+    found = {}
+    for index, selection in enumerate(SELECTIONS):
+        value = printed(dc_log, f"select{index}_v")
+        if abs(value - TARGET_V) * 1e3 > BAND_MV:
+            raise ValueError(f"{' '.join(selection)}: {value:.4f} V, not a regulated output")
+        found[selection] = value
+    return found
 
 
 def error_mv(found, trim):

@@ -175,3 +175,12 @@ def test_dc_reading_fails_when_every_step_runs_too_long(tmp_path, monkeypatch):
 def test_unknown_argument_fails():
     with pytest.raises(ValueError, match="--temperatures"):
         regulation_dc.main(["regulation_dc.py", "--temperature"])
+
+
+def test_readings_fail_on_an_output_far_from_regulation():
+    with pytest.raises(ValueError, match="not a regulated output"):
+        regulation_dc.readings(log([1.2, 1.2, 0.434, 1.2]))
+    with pytest.raises(ValueError, match="not a regulated output"):
+        regulation_dc.readings(log([1.2, 1.31, 1.2, 1.2]))
+    found = regulation_dc.readings(log([1.29, 1.2, 1.2, 1.11]))
+    assert found[("code", "heavy")] == 1.29 and found[("mid", "heavy")] == 1.11

@@ -141,13 +141,18 @@ The regulator's MIM in all, drawn and schematic (soft start 4,422 um2, divider 1
   current (see the design note on supply rejection in doc/notes). R_G is 45 kOhm.
 - The replica gate sink in wadlo_pass is V_SG of the replica across 8 x R_G mirrored 8:1, less a fixed 3 uA,
   so A1 carries 2.1 to 3.0 uA at 0.1 mA over the corners and both temperature ends.
-- The short filter constant is 0.2 us and the bleed 4.5 mA (see the design note on the soft-start ramp).
+- The short filter constant is 0.2 us and the bleed 4.5 mA (see the design note on the soft-start ramp). The
+  bleed switch's gate is fed through 130 kOhm, so the bleed current does not ring VOUT against the bond wire
+  when it turns on at the release (design review R35).
 - The whole-circuit benches start from a 3 us power-up of the supplies with `uic`, because the operating point
   of the unpowered regulator does not converge, and the settled benches fall back on 1 ms of transient where
   their operating point does not converge (see the design note on operating points).
 - The regulation bench runs the calibration to DONE; its post script runs the same netlist and seed again
-  and reads the output at DC with the code found, with TRIM at 10000, and at both temperature ends, from a
-  node set of every node's last transient level.
+  and reads the output at DC with the code found and with TRIM at 10000, from a node set of every node's last
+  transient level. The trim-temperature run also reads the code found at both temperature ends.
+- A1's ramp tail and trip feed and the DAC's ramp tail are drawn in 10 um fingers, because the extraction
+  makes every finger a device and the model evaluations set the whole-circuit decks' run time (note on
+  simulation time). load_step runs its transient at reltol 1e-3.
 
 ## Not built
 

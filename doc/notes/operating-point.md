@@ -56,3 +56,9 @@ between, reached by Newton from their neighbours, read 1.197 to 1.199 V. Run on 
 the 0.45 V state rose by only 20 mV (design review R36). With a 10 ms fallback the two points read 1.039 and
 0.936 V, still on their way, and a sweep in steps of 0.2 mA fell back at nearly every point. The accuracy
 row stays pending.
+
+A reading more than 100 mV from 1.2 V now counts as none, and the next fallback step is tried
+(regulation_dc.py). In a scratch copy of fast sample 4 at 125 C, Newton failed at every point back at
+0.1 mA and each fell back to the same transient end, 0.452 V. A sweep that held each reading's load for
+several points, taking a reading only where two neighbours agreed within 0.5 mV, did not refuse it (both
+read 0.452 V) and ran three other samples past the four-minute limit in a sign-off run, so it was dropped.
