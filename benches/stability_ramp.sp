@@ -30,6 +30,13 @@ if supply_level > 3
 else
   optran 1 1 1 2u 1m 0
 end
+* At 3.6 V and 44.5 mA, with ngspice's default gmin of 1e-12 S, Newton, gmin and source stepping
+* failed and the transient fallback ended in NaN on every node at every step tried. A gmin of 1e-10 S
+* converges at all three 3.6 V points and moves VOUT by 0.2 mV, but at 2.0 and 3.3 V it lost one point
+* each, so it is set at 3.6 V alone (see the note on operating points).
+if supply_level > 3.5
+  option gmin=1e-10
+end
 set filetype=ascii
 op
 let vout_v = v(vout)

@@ -62,3 +62,23 @@ A reading more than 100 mV from 1.2 V now counts as none, and the next fallback 
 0.1 mA and each fell back to the same transient end, 0.452 V. A sweep that held each reading's load for
 several points, taking a reading only where two neighbours agreed within 0.5 mV, did not refuse it (both
 read 0.452 V) and ran three other samples past the four-minute limit in a sign-off run, so it was dropped.
+
+With the bleed switch's gate fed through 130 kOhm of rhigh (design review R35), a sign-off run lost two
+operating points: stability_ramp at the fast corner and 44.5 mA, and noise at typ and 0.1 mA. In both,
+Newton, gmin and source stepping failed and the transient fallback ended in NaN on every node; at the
+stability_ramp point it did so at every step from 1 to 10 us, with or without the stepping before it,
+with a 50 to 200 us supply ramp and over 2 ms. With the resistor taken out, stability_ramp converged; with
+an ideal resistor of the same value the noise point converged; the same rhigh 1 um wide and 80 um long
+cured the noise point but lost stability_ramp at typ and 24.5 mA. So the convergence path, not the
+circuit, changes. A transient from rest in steps of 0.1 us converged at some failing points and not at
+others, and in run mode it settles near 0.57 V, because the RC filter's long constant holds VFILT low
+while the loop comes up. Newton started from the end of a transient did not converge either.
+
+What mended both: stability_ramp sets gmin to 1e-10 S at 3.6 V, with which its fast 44.5 mA point
+converges (VOUT 1.19944 V, against 1.19921 V at 1e-12 S from a transient from rest in the copy with the
+1 um resistor); a 1 GOhm shunt on every node converged too but moved VOUT by 2.3 mV. Set at every supply,
+the same gmin lost typ at 24.5 mA and slow at 44.5 mA, which converge without it, so it stays at 3.6 V
+alone. Like the fallback steps, this is fitted to the present circuit: a change anywhere may move the
+failures again, and the deck's comment lists what was tried. The noise bench starts Newton from VOUT and
+VFILT at 1.2 V and FB at 0.6 V, converges at once at both loads (VOUT 1.2009 and 1.1990 V), and now
+prints VOUT.
