@@ -68,52 +68,53 @@ Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed 
 
 ## Results
 
-Figures from the sign-off run of `.ci/run` at revision be8ef42 (`signoff run signoff/wadlo.toml`, SIGNOFF
+Figures from the sign-off run of `.ci/run` at revision 36feefc (`signoff run signoff/wadlo.toml`, SIGNOFF
 OPEN), with the kit's models at the corners of the specification (typ: tt, 3.3 V, 27 C; slow: ss, 2.0 V,
 -40 C; fast: ff, 3.6 V, 125 C). Netlist: A1, the trim DAC, A2, the RC filter and the level shifters from
 their extracted layouts (capacitance only), the other blocks as schematics. Worst is the figure that
 decides the row, with where it falls; range is over every run of the row. The whole-regulator part of the
-run took 3,552 s on eight cores, one ngspice thread a run.
+run took 1,930 s on eight cores, one ngspice thread a run. The seconds a run are the median over the
+bench's runs in that sign-off run, from its run folders' times; a regulation run includes its DC readings.
 
-| Row | Limit | Worst (where) | Range | State |
-|---|---|---|---|---|
-| Excursion, load rising | 50 mV | 28.5 mV (fast, 2.0 V) | 18.6 to 28.5 | met (30 mV stretch met) |
-| Excursion, load falling | 50 mV | 34.9 mV (fast, 2.0 V) | 16.8 to 34.9 | met (30 mV stretch missed at fast) |
-| Phase margin, 0.1 and 20 mA | 45 deg | 54.8 deg (slow, 20 mA) | 54.8 to 80.6 | met |
-| Phase margin, FAST and BLEED high, 4.6 to 44.5 mA | 45 deg | 54.2 deg (slow, 44.5 mA) | 54.2 to 80.6 | met |
-| PSRR at 10 kHz, 10 mA, 2.0 V | 40 dB | 49.9 dB (fast) | 49.9 to 52.3 | met |
-| Output noise 10 Hz to 100 kHz | 60 uV | 24.3 uV (typ, 20 mA) | 18.7 to 24.3 | met (stretch, .noise estimate) |
-| A1 output current at 0.1 mA, -40 / 125 C | 1 to 8 uA | 2.40 uA (fast, 125 C) | 2.40 to 3.40 | met |
-| Quiescent current at 0.1 mA (typ) | 50 uA | 35.9 uA | | met |
-| VOUT less VFILT when FAST falls | 1 mV | 0.03 mV (slow, 20 mA) | 0.002 to 0.03 | met |
-| Output error after calibration, every corner | 8 mV | 2.03 mV (fast) | 0.87 to 2.03 | met |
-| Output error, typ process, 2.0 / 3.6 V, -40 / 125 C | 8 mV | 1.81 mV (125 C, 3.6 V) | 0.80 to 1.81 | met |
-| Output error under mismatch, 6 samples a corner | 8 mV | 3.25 mV (fast) where read | 0.71 to 3.25 | pending: one run gives no DC reading |
-| Start-up ready time, 0.1 / 20 mA | 150 us | 143.7 us | 143.7 at all 6 | met |
-| Start-up peak | 1.32 V | 1.224 V (typ, 0.1 mA) | 1.212 to 1.224 | met |
-| Start-up peak input current | 150 mA | 58.5 mA (fast, 20 mA) | 42.2 to 58.5 | met |
-| Kick on SS or FB when CAL falls | 5 mV | 4.14 mV (slow, 20 mA) | 3.15 to 4.14 | met |
-| Ramp smoothness (1 us slope against 10 us slope) | 0.5 | 0.177 (fast, 0.1 mA) | 0.067 to 0.177 | met |
-| Restart ready time / peak | 150 us / 1.32 V | 143.7 us / 1.221 V | 143.7 at all 18 / 1.210 to 1.221 | met |
-| Restart peak input current | 150 mA | 80.5 mA (typ, 20 mA, from 1.19 V) | 25.7 to 80.5 | met |
-| Restart kick on SS or FB | 5 mV | 9.55 mV (typ, 0.1 mA, from 1.19 V) | 1.92 to 9.55 | pending |
-| Restart ramp smoothness | 0.5 | 0.231 (fast, 0.1 mA, from 0.6 V) | 0.067 to 0.231 | met |
-| Settled short through 0.1 Ohm | 55 to 130 mA | 91.4 (fast) / 104.5 (typ) mA | 91.4 to 104.5 | met |
-| Comparator decision from the opposite state | 1 us | 0.212 us (fast) | 0.074 to 0.212 | met |
-| Worst shifter delay | 50 ns | 10.3 ns (slow) | 4.8 to 10.3 | met |
-| Comparator offset shift from CAL to run | 0.75 mV | 0.168 mV (slow) | 0.073 to 0.168 | met |
-| Trim step over -40 to 125 C | 1.2 to 2.0 mV | 1.318 (fast) / 1.658 (slow) mV | 1.318 to 1.658 | met |
-| Trim step drift | 7 % | 3.12 % (slow) | 2.85 to 3.12 | met |
-| A2 current at 25 mV | 10 uA | 11.8 uA (fast) | 11.8 to 21.6 | met |
-| Logic bench failures, unknown outputs after reset | 0 | 0, 0 | | met |
+| Row | Limit | Worst (where) | Range | Bench, s a run | State |
+|---|---|---|---|---|---|
+| Excursion, load rising | 50 mV | 28.5 mV (fast, 2.0 V) | 18.6 to 28.5 | load_step, 116 | met (30 mV stretch met) |
+| Excursion, load falling | 50 mV | 34.9 mV (fast, 2.0 V) | 16.8 to 34.9 | load_step, 116 | met (30 mV stretch missed at fast) |
+| Phase margin, 0.1 and 20 mA | 45 deg | 54.8 deg (slow, 20 mA) | 54.8 to 80.6 | stability, 18 | met |
+| Phase margin, FAST and BLEED high, 4.6 to 44.5 mA | 45 deg | 56.6 deg (slow, 44.5 mA) | 56.6 to 81.0 | stability_ramp, 117 | met |
+| PSRR at 10 kHz, 10 mA, 2.0 V | 40 dB | 49.9 dB (fast) | 49.9 to 52.3 | psrr, 8 | met |
+| Output noise 10 Hz to 100 kHz | 60 uV | 24.3 uV (typ, 20 mA) | 18.7 to 24.3 | noise, 11 | met (stretch, .noise estimate) |
+| A1 output current at 0.1 mA, -40 / 125 C | 1 to 8 uA | 2.40 uA (fast, 125 C) | 2.40 to 3.40 | stability, 18 | met |
+| Quiescent current at 0.1 mA (typ) | 50 uA | 35.4 uA | | quiescent, 23 | met |
+| VOUT less VFILT when FAST falls | 1 mV | 0.03 mV (slow, 20 mA) | 0.001 to 0.03 | startup, 243 | met |
+| Output error after calibration, every corner | 8 mV | 2.03 mV (fast) | 0.87 to 2.03 | regulation, 231 | met |
+| Output error, typ process, 2.0 / 3.6 V, -40 / 125 C | 8 mV | 1.81 mV (125 C, 3.6 V) | 0.80 to 1.81 | regulation, 231 | met |
+| Output error under mismatch, 6 samples a corner | 8 mV | 3.87 mV (fast) where read | 0.88 to 3.87 | regulation, 231 | pending: one run gives no DC reading |
+| Start-up ready time, 0.1 / 20 mA | 150 us | 143.7 us | 143.7 at all 6 | startup, 243 | met |
+| Start-up peak | 1.32 V | 1.220 V (fast, 0.1 mA) | 1.209 to 1.220 | startup, 243 | met |
+| Start-up peak input current | 150 mA | 58.6 mA (fast, 20 mA) | 38.4 to 58.6 | startup, 243 | met |
+| Kick on SS or FB when CAL falls | 5 mV | 4.14 mV (slow, 0.1 mA) | 3.06 to 4.14 | startup, 243 | met |
+| Ramp smoothness (1 us slope against 10 us slope) | 0.5 | 0.185 (fast, 0.1 mA) | 0.065 to 0.185 | startup, 243 | met |
+| Restart ready time / peak | 150 us / 1.32 V | 143.7 us / 1.218 V | 143.7 at all 18 / 1.202 to 1.218 | restart, 242 | met |
+| Restart peak input current | 150 mA | 85.2 mA (typ, 20 mA, from 1.19 V) | 9.5 to 85.2 | restart, 242 | met |
+| Restart kick on SS or FB | 5 mV | 3.98 mV (slow, 20 mA, from 0.6 V) | 1.47 to 3.98 | restart, 242 | met |
+| Restart ramp smoothness | 0.5 | 0.263 (fast, 0.1 mA, from 0.6 V) | 0.074 to 0.263 | restart, 242 | met |
+| Settled short through 0.1 Ohm | 55 to 130 mA | 91.4 (fast) / 104.5 (typ) mA | 91.4 to 104.5 | short_circuit, 43 | met |
+| Comparator decision from the opposite state | 1 us | 0.329 us (slow) | 0.074 to 0.329 | comparator, 22 | met |
+| Worst shifter delay | 50 ns | 10.3 ns (slow) | 4.8 to 10.3 | shifters, 86 | met |
+| Comparator offset shift from CAL to run | 0.75 mV | 0.175 mV (fast) | 0.060 to 0.175 | comparator, 22 | met |
+| Trim step over -40 to 125 C | 1.2 to 2.0 mV | 1.318 (fast) / 1.658 (slow) mV | 1.318 to 1.658 | trim_step, 4 | met |
+| Trim step drift | 7 % | 3.12 % (slow) | 2.85 to 3.12 | trim_step, 4 | met |
+| A2 current at 25 mV | 10 uA | 11.8 uA (fast) | 11.8 to 21.6 | a2_drive, 6 | met |
+| Logic bench failures, unknown outputs after reset | 0 | 0, 0 | | logic_bench and logic_reset, 1 | met |
 
 The pre-trim error (a stretch row) is not measured, for the same run without a DC reading. The drawn
 blocks' own rows come from their extracted layouts in their own configurations (the same run):
 
 | Block | Row | typ | slow | fast | Area | MIM |
 |---|---|---|---|---|---|---|
-| wadlo_a1 | open-loop gain, at least 38 dB | 52.1 dB | 57.6 dB | 46.6 dB | 134,900 um2 | 66,645 um2 (C1, 100 pF) |
-| wadlo_trimdac | smallest code step, 5 to 20 nA | 9.81 nA | 12.37 nA | 7.22 nA | 29,429 um2 | |
+| wadlo_a1 | open-loop gain, at least 38 dB | 55.1 dB | 60.4 dB | 52.9 dB | 132,600 um2 | 66,645 um2 (C1, 100 pF) |
+| wadlo_trimdac | smallest code step, 5 to 20 nA | 9.81 nA | 12.37 nA | 7.22 nA | 23,298 um2 | |
 | wadlo_a2 | current at 25 mV, at least 10 uA | 19.3 uA | 25.5 uA | 11.8 uA | 12,327 um2 | |
 | wadlo_rcfilt | long time constant, at least 0.7 ms | 1.39 ms | 2.21 ms | 0.75 ms | 22,096 um2 | 16,900 um2 |
 | wadlo_lsup | delay into 0.5 pF, at most 25 ns | 5.24 ns | 10.28 ns | 4.83 ns | 766 um2 (ten used) | |
@@ -146,7 +147,9 @@ The regulator's MIM in all, drawn and schematic (soft start 4,422 um2, divider 1
   when it turns on at the release (design review R35).
 - The whole-circuit benches start from a 3 us power-up of the supplies with `uic`, because the operating point
   of the unpowered regulator does not converge, and the settled benches fall back on 1 ms of transient where
-  their operating point does not converge (see the design note on operating points).
+  their operating point does not converge (see the design note on operating points). stability_ramp sets
+  gmin to 1e-10 S at 3.6 V and the noise bench starts Newton from VOUT and VFILT at 1.2 V: since the bleed
+  gate resistor, one operating point of each did not converge otherwise.
 - The regulation bench runs the calibration to DONE; its post script runs the same netlist and seed again
   and reads the output at DC with the code found and with TRIM at 10000, from a node set of every node's last
   transient level. The trim-temperature run also reads the code found at both temperature ends.
