@@ -2,7 +2,7 @@
 
 Each run calibrates at its own temperature; cold_mv and hot_mv are the output error at DC with that code at -40 and 125 C.
 
-Written by scripts/record_run.py from `signoff sim signoff/wadlo.toml regulation --corner typ --samples 0 --at temp=-40,125 --at vdd=3.3`,
+Written by scripts/record_run.py from `signoff sim signoff/runs/wadlo.toml regulation_temperature --corner typ --samples 0 --at temp=-40,125 --at vdd=3.3`,
 with schematic or extracted cells as that configuration lists them.
 
 | Point | Figures |

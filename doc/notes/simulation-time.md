@@ -25,3 +25,9 @@ What is taken:
 - The regulation bench reads the -40 and 125 C records of the trim code only in the trim-temperature run, outside CI.
 
 CI's CPU time stays well over the 150 minutes aimed at: the decks with the logic in d_cosim remain at reltol 1e-4 and trtol 1.
+
+The sign-off run of `.ci/run` at 36feefc took 1,930 s for the regulator's rows on 8 cores, and `.ci/run` as
+a whole about 38 minutes. By its run folders' times the regulator's ngspice runs add up to about 15,100 s:
+regulation 25 runs at a median of 231 s (DC readings included; the sample whose DC runs all time out took
+943 s), restart 18 at 242 s, startup 6 at 243 s, stability_ramp 9 at 117 s, load_step 6 at 116 s. That is
+some 250 CPU minutes, still over the 150 aimed at.
