@@ -69,7 +69,7 @@ Newton, gmin and source stepping failed and the transient fallback ended in NaN 
 stability_ramp point it did so at every step from 1 to 10 us, with or without the stepping before it,
 with a 50 to 200 us supply ramp and over 2 ms. With the resistor taken out, stability_ramp converged; with
 an ideal resistor of the same value the noise point converged; the same rhigh 1 um wide and 80 um long
-cured the noise point but lost stability_ramp at typ and 24.5 mA. So the convergence path, not the
+cured the noise point, but stability_ramp then failed at typ and 24.5 mA as well as at fast and 44.5 mA. So the convergence path, not the
 circuit, changes. A transient from rest in steps of 0.1 us converged at some failing points and not at
 others, and in run mode it settles near 0.57 V, because the RC filter's long constant holds VFILT low
 while the loop comes up. Newton started from the end of a transient did not converge either.
