@@ -9,11 +9,11 @@ of a load selector, one with the code found and one with TRIM at 10000, read VOU
 in 20 steps, so that each operating point starts from its neighbour. A jump from 0.1 to 20 mA ended on a
 false solution at 0.67 V; with a node set of VOUT, FB, VFILT and SS alone some mismatch samples stopped
 on one near 0.44 V at every load, and with ten of the loop's nodes two in six samples found no operating
-point at all. A change of code inside one sweep stopped it with 'timestep
-too small' in one sample. Where Newton fails at a point, ngspice takes the end of its transient fallback
-as that point's solution, which need not be an operating point (0.45 V at 0.1 mA in one sample), so a
-reading more than 100 mV from 1.2 V counts as no reading. The logic's bridges and state machine are taken out and its output cells'
-inputs held low, because with them in some samples stopped on 'too many analog/event-driven solution
+point at all. A change of code inside one sweep stopped it with 'timestep too small' in one sample.
+Where Newton fails at a point, ngspice takes the end of its transient fallback as that point's
+solution, which need not be an operating point (0.45 V at 0.1 mA in one sample), so a reading more
+than 100 mV from 1.2 V counts as no reading. The logic's bridges and state machine are taken out and
+its output cells' inputs held low, because with them in some samples stopped on 'too many analog/event-driven solution
 alternations'; the cells stay, so the devices are the same. The first operating point's transient
 fallback tries three steps in turn at the run's temperature, each run stopped after four minutes. A
 temperature other than the run's is read only with --temperatures (the trim-temperature record, outside
