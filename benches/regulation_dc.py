@@ -13,8 +13,8 @@ point at all. A change of code inside one sweep stopped it with 'timestep too sm
 Where Newton fails at a point, ngspice takes the end of its transient fallback as that point's
 solution, which need not be an operating point (0.45 V at 0.1 mA in one sample), so a reading more
 than 100 mV from 1.2 V counts as no reading. The logic's bridges and state machine are taken out and
-its output cells' inputs held low, because with them in some samples stopped on 'too many analog/event-driven solution
-alternations'; the cells stay, so the devices are the same. The first operating point's transient
+its output cells' inputs held low, because with them in some samples stopped on 'too many
+analog/event-driven solution alternations'; the cells stay, so the devices are the same. The first operating point's transient
 fallback tries three steps in turn at the run's temperature, each run stopped after four minutes. A
 temperature other than the run's is read only with --temperatures (the trim-temperature record, outside
 CI), tries the first step only and gives only the records cold_mv and hot_mv; where it has no reading,
