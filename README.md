@@ -141,7 +141,8 @@ The regulator's MIM in all, drawn and schematic (soft start 4,422 um2, divider 1
 - The output device is 40/2 um, because GATE follows VIN and a shorter device turned supply ripple into gate
   current (see the design note on supply rejection in doc/notes). R_G is 45 kOhm.
 - The replica gate sink in wadlo_pass is V_SG of the replica across 8 x R_G mirrored 8:1, less a fixed 3 uA,
-  so A1 carries 2.1 to 3.0 uA at 0.1 mA over the corners and both temperature ends.
+  so A1 carries 2.40 to 3.40 uA at 0.1 mA over the corners and both temperature ends (stability, sign-off
+  run at 36feefc).
 - The short filter constant is 0.2 us and the bleed 4.5 mA (see the design note on the soft-start ramp). The
   bleed switch's gate is fed through 130 kOhm, so the bleed current does not ring VOUT against the bond wire
   when it turns on at the release (design review R35).
