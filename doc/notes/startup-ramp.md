@@ -177,5 +177,7 @@ Two faults, one in the bench and one in the circuit:
 extracted) meets every restart row at typ, slow and fast: release kick 1.4 to 4.0 mV (worst at slow,
 20 mA, from 0.6 V), ready 143.72 us, peak output at most 1.217 V, peak input current at most 92.9 mA (typ,
 20 mA, from 1.19 V, where the output has run down during calibration) and ramp_slope_error at most 0.26
-from 0.6 V. The regulation deck at typ and fast (scratch copy, the whole transient saved) shows the same
+from 0.6 V. That run was at reltol 1e-3; the sign-off run of `.ci/run` at 36feefc, at the configuration's
+1e-4, reads a release kick of 1.47 to 3.98 mV, ready 143.72 us, peak output at most 1.218 V, peak input
+current at most 85.2 mA and ramp_slope_error at most 0.263. The regulation deck at typ and fast (scratch copy, the whole transient saved) shows the same
 ramp as the startup deck and DONE at 148 us.
