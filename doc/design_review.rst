@@ -246,3 +246,9 @@ row is on the pending list.
      - moderate
      - None yet. Recovery from a short or an overload is not simulated by any bench.
      - scratch copy of the regulation bench's DC deck (fast sample 4, 125 C) run as a 400 us transient
+   * - R37
+     - The pin table let EN rise at power-up or before VIN is in range, with no power-on reset, and
+       called a clock stopped mid-ramp regulating.
+     - moderate
+     - The EN and CLK rows state their conditions.
+     - no bench; a document change

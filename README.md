@@ -62,8 +62,8 @@ Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed 
 | VREF | input | 0.6 V | Reference, through its source resistance |
 | IBIAS | input | 1 uA | Bias current, sunk by a diode-connected NMOS |
 | VDD_AON | supply | 1.2 V +-10 % | Calibration logic and the shifters' low side |
-| EN | input | VDD_AON | High starts calibration, low clears the logic at once |
-| CLK | input | VDD_AON | 500 kHz calibration clock. Stopped in the ramp, it leaves the regulator in its ramp state, regulating (doc/clock_stopped.md) |
+| EN | input | VDD_AON | High starts calibration, low clears the logic at once. EN must be low while VDD_AON comes up, because the logic has no power-on reset, and may rise only once VIN is within 2.0 to 3.6 V |
+| CLK | input | VDD_AON | 500 kHz calibration clock. It must run until DONE rises. Stopped earlier, it leaves the regulator in its ramp state with DONE low, where the phase margin, load-step excursion or quiescent current rows fail (doc/clock_stopped.md) |
 | DONE | output | VDD_AON | High in run mode |
 
 ## Results
